@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each row gives the failing case that was worked, its severity, the fix taken into the design, and the test or run that covers it. Rows marked "not built yet" belong to parts that are still on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With C_I3 wired like Cs1, the second DAC path adds instead of subtracting. The loop poles leave the unit circle and both integrators clip, while the DC density stays within 0.013 and the headroom row still passes.
+     - serious
+     - C_I3 is cross-coupled, so a bit of 1 puts VREF- on its positive side. The modulator deck prints both integrator swings.
+     - project rows ``x1_swing`` and ``x2_swing`` (tt, +0.3 V, mode H) and the planted fault ``tests/faults/ci3_sign.patch``
+   * - 2
+     - An input pair sized for flicker alone (10 to 125 um2 per device) has 1.4 to 4.9 mV offset sigma with the kit's lvt matching, so 20 seeds under 6 mV are unlikely.
+     - serious
+     - The lvt pair is sized for offset (about 250 um2 per device) and the folding sources for flicker. The budget is 1.0, 0.8 and 0.3 mV sigma.
+     - ``offset`` row, 20 seeds
+   * - 3
+     - With the switches frozen, the CMFB node and the summing nodes of a small-signal deck have no DC path, so the operating point falls back to a transient one and the output common mode lands far from VCM.
+     - serious
+     - ``cmfb`` is a port. The small-signal decks hold it through a noiseless 1 Tohm resistor from a DC-only servo, print ``op_cm_error_mv`` and withhold every figure past 20 mV or after an operating-point fallback.
+     - ``ota1_ac``, ``ota2_ac``, ``noise``, and ``tests/test_ota_servo.py`` (a 100 mV shift of the servo target moves the printed common mode by about 100 mV)
+   * - 4
+     - At about 8 minutes a transient, the whole-modulator rows and a fault rerun at every corner do not fit the CI time.
+     - serious
+     - One 256-cycle transient must take at most 5 minutes at tt. No planted fault reruns a whole-modulator row at every corner.
+     - run times in ``build/signoff/gwasd2/report.json``, recorded in the README
+   * - 5
+     - The sinc3 gain is 2^24, so a long run of ones wraps a 25-bit word to negative full scale.
+     - serious
+     - 26-bit datapath, decimator held in reset by ``rst``.
+     - not built yet (decimator bench with all-ones and all-zeros streams)
+   * - 6
+     - Locked limits of kind models while rows say "extracted".
+     - not a fault
+     - Kind models simulates the extraction of any cell given a ``layout`` key. The drawn core gets its own configuration of kind analog.
+     - not built yet (layout of the first integrator)
+   * - 7
+     - Phase margin taken only in phase 2 misses phase 1, where the load falls and the feedback factor rises, and unity feedback during reset.
+     - moderate
+     - ``pm_deg`` is the least of phase 1 and phase 2, and ``pm_reset_deg`` is printed.
+     - ``ota1_ac``, ``ota2_ac`` and the project rows ``ota1_pm_reset`` and ``ota2_pm_reset``
+   * - 8
+     - The noise budget used the wrong flicker slopes and the typical MIM value, and left out the sampled wideband term.
+     - moderate
+     - The budget is restated with the kit's slopes and the low MIM corner, and the bench adds the sampled term.
+     - ``noise`` rows at every corner, both modes
+   * - 9
+     - Start-up from a supply ramp never sees adverse CMFB charge, so a CMFB that cannot recover would pass.
+     - moderate
+     - The modulator deck starts each CMFB control node at a rail and counts cycles from the first clock edge after ``rst`` falls.
+     - ``startup`` row
+   * - 10
+     - Checks pass on nothing: an aborted transient still gives a density, and a decimator whose ``valid`` never rises compares no word.
+     - moderate
+     - The modulator measurement prints nothing without exactly 224 decisions.
+     - ``tests/test_modulator_measure.py`` (truncated record, unresolved bit); decimator part not built yet
+   * - 11
+     - No bench for switch, clock and comparator timing, and standard nfet switches are nearly off at mid-rail at 1.71 V and -20 C.
+     - moderate
+     - lvt switches, decision and gating within 1.5 ns, stated dead time and lag.
+     - ``switch`` and ``timing`` decks with project rows ``switch_ron``, ``dead_time``, ``delayed_phase_lag``, ``decision`` and ``decision_margin``
+   * - 12
+     - Mode-H settling at 6 MHz unity-gain frequency misses 0.1 % at 85 C.
+     - minor
+     - Target 7.5 MHz at ff_hot in mode H.
+     - ``ota1_ac`` (``ugf_mhz``)
+   * - 13
+     - The x2 swing was stated as 0.15 V while the equations give up to 0.23 V.
+     - minor
+     - 0.25 V budget.
+     - ``x2_swing`` row
+   * - 14
+     - A 2^17-bit SNDR record hides flicker below about 10 Hz in the window's DC lobe.
+     - minor
+     - 2^20 bits, lower edge stated by the measurement.
+     - not built yet (model and SNDR measurement)
+   * - 15
+     - Figure names and definitions were loose (area name, signed offset, cycle origin, common-mode sampling instant).
+     - minor
+     - Defined in the benches.
+     - ``offset`` prints a magnitude, ``modulator`` defines cycle 1 and samples the common mode late in phase 2
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Once the core is extracted, an initial condition on an internal CMFB net can miss a renamed net. ngspice only warns, the OTA starts at its normal operating point and ``settle_cycles`` reads 0.
+     - serious
+     - ``cmfb`` is a port of both integrators, set from the top level. The modulator measurement prints ``cmfb_start_v`` and withholds ``settle_cycles`` unless both control nodes start within 0.1 V of their rails.
+     - project row ``cmfb_start`` and ``tests/test_modulator_measure.py``
+   * - 2
+     - The small-signal decks hold only ``cmfb``. The summing nodes float to wherever gmin puts them, so the input tail can have more headroom than in the integrator while every figure is printed.
+     - serious
+     - The decks also servo the summing-node common mode to VCM at DC only, print ``sum_cm_error_mv`` and withhold every figure past 20 mV.
+     - ``ota1_ac``, ``ota2_ac``, ``noise``

@@ -1,0 +1,199 @@
+"""Figures of the whole-modulator transient, from the columns that benches/modulator.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+CYCLES = 256
+FIRST_COUNTED = 33
+CM_BAND_V = 0.05
+CMFB_START_BAND_V = 0.1
+FULL_SCALE_V = 0.8
+
+# each entry: delivering source voltage column, its current column
+SUPPLIES = (
+    ("vdd", "i(vvdd)"),
+    ("vrefp_src", "i(vvrefp)"),
+    ("vrefn_src", "i(vvrefn)"),
+    ("vcm_src", "i(vvcm)"),
+)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def column_name(raw):
+    name = raw.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    if name.startswith("xdut."):
+        name = name[5:]
+    return name
+
+
+def read_columns(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no simulation output at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if not header or not rows:
+        raise MeasureError(f"{path}: empty")
+    data = np.array(rows)
+    columns = {column_name(name): data[:, index] for index, name in enumerate(header)}
+    if "time" not in columns:
+        raise MeasureError(f"{path}: no time column")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossings(time, value, level, rising):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_starts(columns):
+    time = columns["time"]
+    half = 0.5 * columns["vdd"][0]
+    releases = crossings(time, columns["rst"], half, rising=False)
+    if len(releases) == 0:
+        raise MeasureError("rst never falls")
+    edges = crossings(time, columns["clk"], half, rising=True)
+    starts = edges[edges > releases[0]][:CYCLES]
+    if len(starts) < 2:
+        raise MeasureError("fewer than two clock edges after reset release")
+    period = float(np.median(np.diff(starts)))
+    return starts, period
+
+
+def window(columns, starts, period):
+    time = columns["time"]
+    begin = starts[FIRST_COUNTED - 1]
+    end = starts[-1] + period
+    return (time >= begin) & (time <= end)
+
+
+def decisions(columns, starts, period):
+    """Bit of each cycle, read late in phase 2, after the decision at the fall of p1."""
+    time = columns["time"]
+    vdd = columns["vdd"][0]
+    instants = starts + 0.97 * period
+    inside = instants <= time[-1]
+    level = np.interp(instants[inside], time, columns["bit"])
+    bits = np.full(len(instants), -1)
+    bits[np.nonzero(inside)[0][level > 0.7 * vdd]] = 1
+    bits[np.nonzero(inside)[0][level < 0.3 * vdd]] = 0
+    return bits
+
+
+def ones_density(bits):
+    counted = bits[FIRST_COUNTED - 1:CYCLES]
+    valid = counted[counted >= 0]
+    expected = CYCLES - FIRST_COUNTED + 1
+    if len(counted) != expected or len(valid) != expected:
+        raise MeasureError(f"counted {len(valid)} decisions in cycles {FIRST_COUNTED} to {CYCLES}, not {expected}")
+    return float(np.mean(valid))
+
+
+def headroom(columns, mask):
+    vdd = columns["vdd"][mask]
+    least = np.inf
+    for node in ("x1p", "x1n", "x2p", "x2n"):
+        value = columns[node][mask]
+        least = min(least, float(np.min(value)), float(np.min(vdd - value)))
+    return least
+
+
+def swing(columns, mask, prefix):
+    vcm = columns["vcm"][mask]
+    return max(float(np.max(np.abs(columns[prefix + side][mask] - vcm))) for side in ("p", "n"))
+
+
+def settle_cycles(columns, starts, period):
+    """Last cycle whose output common mode of either OTA, late in phase 2, is outside the band."""
+    time = columns["time"]
+    instants = starts + 0.97 * period
+    vcm = np.interp(instants, time, columns["vcm"])
+    last = 0
+    for prefix in ("x1", "x2"):
+        common = 0.5 * (np.interp(instants, time, columns[prefix + "p"]) + np.interp(instants, time, columns[prefix + "n"]))
+        outside = np.nonzero(np.abs(common - vcm) > CM_BAND_V)[0]
+        if len(outside):
+            last = max(last, int(outside[-1]) + 1)
+    return last
+
+
+def cmfb_start_error(columns, vin):
+    vdd = columns["vdd"][0]
+    rail1, rail2 = (vdd, 0.0) if vin >= 0 else (0.0, vdd)
+    return max(abs(columns["cmfb1"][0] - rail1), abs(columns["cmfb2"][0] - rail2))
+
+
+def power(columns, mask):
+    time = columns["time"][mask]
+    total = np.zeros(len(time))
+    for voltage, current in SUPPLIES:
+        total += -columns[voltage][mask] * columns[current][mask]
+    if len(time) < 2:
+        raise MeasureError("no points in the power window")
+    return float(np.trapezoid(total, time) / (time[-1] - time[0]))
+
+
+def figures(columns, vin):
+    starts, period = cycle_starts(columns)
+    if len(starts) != CYCLES:
+        raise MeasureError(f"{len(starts)} cycles after reset release, not {CYCLES}")
+    if columns["time"][-1] < starts[-1] + 0.97 * period:
+        raise MeasureError("the run ends before the last decision is read")
+    bits = decisions(columns, starts, period)
+    density = ones_density(bits)
+    mask = window(columns, starts, period)
+    result = {
+        "density": density,
+        "density_error": abs(density - (0.5 + vin / FULL_SCALE_V)),
+        "headroom_v": headroom(columns, mask),
+        "x1_swing_v": swing(columns, mask, "x1"),
+        "x2_swing_v": swing(columns, mask, "x2"),
+        "power_uw": 1e6 * power(columns, mask),
+        "cmfb_start_v": cmfb_start_error(columns, vin),
+    }
+    if result["cmfb_start_v"] <= CMFB_START_BAND_V:
+        result["settle_cycles"] = settle_cycles(columns, starts, period)
+    return result, bits
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vin = float(os.environ["SIGNOFF_VIN"])
+    try:
+        result, bits = figures(read_columns(os.path.join(folder, "modulator.dat")), vin)
+    except MeasureError as error:
+        print(f"modulator measurement failed: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "bitstream.txt"), "w") as handle:
+        handle.write("".join("1" if bit == 1 else "0" if bit == 0 else "x" for bit in bits) + "\n")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
