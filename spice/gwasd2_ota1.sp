@@ -1,0 +1,70 @@
+* gwasd2_ota1: folded-cascode first ota with switched-capacitor cmfb
+.subckt gwasd2_ota1 vdd vss inp inn outp outn vcm cmfb p1 p1b p2 p2b ib
+
+* bias from ib
+* unit pmos of every mirror, wide for a low saturation voltage at 1.71 V and -20 C
+xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+* four units of tail
+xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.6 as=20.9 pd=4.64 ps=21.2
+* unit source into the cmfb reference diode
+xpr vbref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+* replica of a folding source at a third of its current
+xnr vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=6 ad=0.774 as=0.774 pd=5.92 ps=5.92
+* unit source into the nmos cascode bias
+xpn ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+* long and narrow so ncas leaves the folding sources a saturation voltage
+xnb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.189 as=0.189 pd=1.88 ps=1.88
+* sink for the pmos cascode bias, same as the replica
+xnp pcas vbref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=6 ad=0.774 as=0.774 pd=5.92 ps=5.92
+* a quarter of the cascode w/l so pcas leaves the pmos sources a saturation voltage
+xpb pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* 240 um2 each for 1 mV pair offset sigma, wide for weak inversion, well tied to the tail
+xp1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=36.2 pd=13.9 ps=24.5
+xp2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=36.2 pd=13.9 ps=24.5
+
+* folding sources
+* 48 um2 each for flicker, long for a low gm against the pair
+xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* nmos cascodes
+* short for a high folding-node pole
+xnc1 outn ncas foldn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc2 outp ncas foldp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos cascodes and sources
+* l of 2 for output resistance on the pmos side
+xpc1 outn pcas srcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpc2 outp pcas srcp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* one unit each
+xps1 srcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+xps2 srcp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+
+* cmfb sense
+xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* cmfb refresh, reference in phase 1 and across the sense caps in phase 2
+xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
+xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
+xs1 rtp vcm p1 p1b vdd vss gwasd2_switch
+xs2 rbp vbref p1 p1b vdd vss gwasd2_switch
+xs3 rtn vcm p1 p1b vdd vss gwasd2_switch
+xs4 rbn vbref p1 p1b vdd vss gwasd2_switch
+xs5 rtp outp p2 p2b vdd vss gwasd2_switch
+xs6 rbp cmfb p2 p2b vdd vss gwasd2_switch
+xs7 rtn outn p2 p2b vdd vss gwasd2_switch
+xs8 rbn cmfb p2 p2b vdd vss gwasd2_switch
+
+* wire loads
+* output route to the integrator and cmfb
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+* folding nodes, short
+cw_foldp foldp vss 5f
+cw_foldn foldn vss 5f
+* cmfb node across both folding gates
+cw_cmfb cmfb vss 5f
+.ends gwasd2_ota1
