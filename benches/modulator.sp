@@ -1,0 +1,57 @@
+gwasd2 modulator, whole loop on transistors, DC input
+.include spice/gwasd2_modulator.sp
+
+.param vin=0 mode=0
+.param tclk={mode > 0.5 ? 1/1.024e6 : 1/256e3}
+.param trst={4.75*tclk}
+.param tstop={261.5*tclk}
+.param rail1={vin >= 0 ? vdd : 0}
+.param rail2={vin >= 0 ? 0 : vdd}
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk mode rst bit gwasd2_modulator
+
+* supply and bias
+vvdd vdd 0 {vdd}
+iibias vdd ibias 5u
+
+* references, 100 ohm with 100 pF at the pin
+vvrefp vrefp_src 0 1.1
+rrefp vrefp_src vrefp 100
+crefp vrefp 0 100p
+vvrefn vrefn_src 0 0.7
+rrefn vrefn_src vrefn 100
+crefn vrefn 0 100p
+vvcm vcm_src 0 0.9
+rcm vcm_src vcm 100
+ccm vcm 0 100p
+
+* input, 1 kohm per side
+vinp_src vinp_s 0 {0.9 + vin/2}
+rinp vinp_s vinp 1k
+vinn_src vinn_s 0 {0.9 - vin/2}
+rinn vinn_s vinn 1k
+
+* clock, mode and reset through 50 ohm with 2 ns edges
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+rclk clk_s clk 50
+vmode mode_s 0 {mode*vdd}
+rmode mode_s mode 50
+vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
+rrst rst_s rst 50
+cbit bit 0 10f
+
+* adverse cmfb charge at power-up
+.ic v(xdut.cmfb1)={rail1} v(xdut.cmfb2)={rail2}
+
+.tran {tclk/400} {tstop} 0 {tclk/100}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+run
+wrdata modulator.dat v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+.endc
+.end
