@@ -2,23 +2,27 @@ PYTHON ?= python3
 CONFIG := signoff/gwasd2.toml
 VIN ?= 0.1
 MODE ?= 0
+SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
-.PHONY: all build run test signoff lock clean
+.PHONY: all setup build run test signoff lock clean
 
 all: build
 
-build:
+setup:
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore --disable-pip-version-check -r requirements.txt
+
+build: setup
 	$(PYTHON) -m compileall -q measure
 
-run:
+run: build
 	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) --at mode=$(MODE)
 	@echo "bitstream, cycles 1 to 256:"
-	@cat build/signoff/gwasd2.sim.modulator/spec/modulator/tt/*/bitstream.txt 2>/dev/null || cat build/signoff/gwasd2.sim.modulator/spec/modulator/tt/bitstream.txt
+	@cat $(SIM)/tt_*/bitstream.txt
 
-test:
+test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
 	signoff run $(CONFIG)
 
 lock:

@@ -43,6 +43,8 @@ cbit bit 0 10f
 * adverse cmfb charge at power-up
 .ic v(xdut.cmfb1)={rail1} v(xdut.cmfb2)={rail2}
 
+* gear, because trapezoidal ringing through the comparator's regeneration flipped decisions of 80 mV
+.options method=gear
 .tran {tclk/400} {tstop} 0 {tclk/100}
 
 .control

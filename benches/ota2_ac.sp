@@ -76,8 +76,30 @@ xb3xp b3p vrefp 0 vdd vdd 0 gwasd2_switch
 xb3xn b3n vrefn 0 vdd vdd 0 gwasd2_switch
 
 * comparator input devices, drains and tail at vdd as in its reset
-xgp vdd op vdd 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgn vdd on vdd 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgp vdd op vdd 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xgn vdd on vdd 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* output hold caps of the second integrator
+xchp0 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp1 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp2 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp3 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp4 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp5 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp6 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp7 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp8 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp9 op 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn0 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn1 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn2 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn3 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn4 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn5 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn6 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn7 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn8 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn9 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 * route to the comparator
 cw_op op 0 20f
 cw_on on 0 20f

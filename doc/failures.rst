@@ -7,7 +7,13 @@ Modulator
 ---------
 
 First OTA output common mode 90 mV low in the whole loop
-   The first whole-modulator run (tt, mode H, +0.2 V) settled OTA1's output common mode at 0.81 V, so ``settle_cycles`` read 256. The Castello CMFB sets the output common mode to VCM plus the difference between the control voltage the folding sources need and the CMFB reference, and the reference replica did not match the folding sources. The small-signal decks hold ``cmfb`` with a servo and cannot see this, so only the transient shows it.
+   The first whole-modulator run (tt, mode H, +0.2 V) settled OTA1's output common mode at 0.81 V, so ``settle_cycles`` read 256. The Castello CMFB sets the output common mode to VCM plus the difference between the control voltage the folding sources need and the CMFB reference, and the reference replica did not match the folding sources. The small-signal decks hold ``cmfb`` with a servo and cannot see this, so only the transient shows it. After the later OTA1 changes listed below (bias devices, tail and folding sources resized) the common mode settles 20 to 35 mV below VCM at tt, inside the 50 mV band of the start-up row. The reference still does not track the folding sources exactly, and a closer replica remains to be done.
+
+Comparator decisions wrong by up to 0.19 V
+   At tt the loop wandered with x2 up to 1.7 V differential while the DC density still looked right, and 41 of 256 decisions disagreed with the sign of x2. Probing the comparator showed the latch first resolving the right way and then flipping, with node voltages alternating in sign from one time step to the next. That is trapezoidal ringing through the StrongARM's fast regeneration, taken with steps of about 0.4 ns. The modulator deck now integrates with ``method=gear``, after which no decision disagreed with x2 in a 75-cycle probe run, and the swings fell to 0.19 V (x1) and 0.35 V (x2). One 256-cycle run went from about 3.5 to about 5 minutes.
+
+Second-integrator outputs kicked by 0.19 V
+   With the loop correct, x2 still reached 0.35 V from VCM, above the project's 0.3 V row, in spikes at the start of each phase. The comparator's kickback at evaluation and the charge dump of C_I2 and C_I3 at the start of phase 1 moved both outputs together by up to 0.19 V, because OTA2's outputs had no load but C_F2 to a floating summing node. Ten 40 fF units per side now hold each output to ground, and x2 fell to 0.23 V at +0.3 V in mode H. OTA2's phase margin rose to 86 degrees and its unity-gain frequency fell to 3.9 MHz (mode L) and 10 MHz (mode H) at tt, still far above what a half period needs.
 
 First OTA and bias
 ------------------
@@ -44,3 +50,9 @@ Decision of 1.86 ns at ss_cold and 0.65 V common mode
 
 Unit switch of 9.0 kohm at ss_cold
    The lvt NFET alone is 56 kohm at 0.9 V there, and the PMOS at W = 2 um was about 12 kohm. The PMOS is now W = 4 um, which gives 5.1 kohm.
+
+Integrators
+-----------
+
+DAC switch charge on the summing node in the offset bench
+   The first offset bench opened its DAC gates before p2 ended, so the DAC switches' charge injection landed on the summing nodes and gave errors of about 1.2 mV a step. The bench gates now open after p2d rises and close between the fall of p2d and the rise of p1, as the comparator's gating does.

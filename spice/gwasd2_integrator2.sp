@@ -120,6 +120,30 @@ xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * pfet twice the nfet for balanced edges
 xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
+* output hold caps, 10 units per side
+* the comparator's kickback and the charge dump at the start of phase 1 kicked the outputs by up to
+* 0.19 V, because their only other load is c_f2 to a floating summing node
+xchp0 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp5 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp6 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp7 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp8 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchp9 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn0 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn5 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xchn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+
 * wire loads
 cw_sump sump vss 15f
 cw_sumn sumn vss 15f
