@@ -120,6 +120,22 @@ set num_threads=1
 * a failed operating point falls back to a 1 ns transient only, which the low-pass check catches
 optran 1 1 1 1n 1n 0
 op
+* operating point shown in the log
+let op_tail = v(xn.xota.tail)
+let op_foldp = v(xn.xota.foldp)
+let op_foldn = v(xn.xota.foldn)
+let op_srcp = v(xn.xota.srcp)
+let op_ncas = v(xn.xota.ncas)
+let op_pcas = v(xn.xota.pcas)
+let op_vbref = v(xn.xota.vbref)
+let op_cmfb = v(xn.cmfb)
+let op_ib = v(xn.ib)
+let op_outp = v(xn.oxp)
+let op_outn = v(xn.oxn)
+let op_vdd = v(vdd)
+echo "operating point in phase 2, volts: supply $&op_vdd, tail $&op_tail, folding nodes $&op_foldp and $&op_foldn, pmos sources $&op_srcp, outputs $&op_outp and $&op_outn"
+echo "operating point in phase 2, volts: nmos cascode bias $&op_ncas, pmos cascode bias $&op_pcas, cmfb reference $&op_vbref, cmfb control $&op_cmfb, bias diode $&op_ib"
+
 let cm_error = 1000*((v(xn.oxp)+v(xn.oxn))/2-v(xn.vcm))
 let sum_error = 1000*((v(xn.sp)+v(xn.sn))/2-v(xn.vcm))
 let lp_error = abs(v(xn.ocme)-v(xn.ocmf))

@@ -150,6 +150,22 @@ set num_threads=1
 * a failed operating point falls back to a 1 ns transient only, which the low-pass check catches
 optran 1 1 1 1n 1n 0
 op
+* operating point shown in the log
+let op_tail = v(xv2.xota.tail)
+let op_foldp = v(xv2.xota.foldp)
+let op_foldn = v(xv2.xota.foldn)
+let op_srcp = v(xv2.xota.srcp)
+let op_ncas = v(xv2.xota.ncas)
+let op_pcas = v(xv2.xota.pcas)
+let op_vbref = v(xv2.xota.vbref)
+let op_cmfb = v(xv2.cmfb)
+let op_ib = v(xv2.ib)
+let op_outp = v(xv2.oxp)
+let op_outn = v(xv2.oxn)
+let op_vdd = v(vdd)
+echo "operating point in phase 2, volts: supply $&op_vdd, tail $&op_tail, folding nodes $&op_foldp and $&op_foldn, pmos sources $&op_srcp, outputs $&op_outp and $&op_outn"
+echo "operating point in phase 2, volts: nmos cascode bias $&op_ncas, pmos cascode bias $&op_pcas, cmfb reference $&op_vbref, cmfb control $&op_cmfb, bias diode $&op_ib"
+
 let cm_error = 0
 let sum_error = 0
 let lp_error = 0

@@ -34,7 +34,7 @@ First review
      - At about 8 minutes a transient, the whole-modulator rows and a fault rerun at every corner do not fit the CI time.
      - serious
      - One 256-cycle transient must take at most 5 minutes at tt. No planted fault reruns a whole-modulator row at every corner.
-     - run times in ``build/signoff/gwasd2/report.json``, recorded in the README
+     - run times of the CI run, recorded in the README (287 to 315 s for each whole-modulator transient with eight in parallel)
    * - 5
      - The sinc3 gain is 2^24, so a long run of ones wraps a 25-bit word to negative full scale.
      - serious
@@ -111,5 +111,5 @@ Second review
    * - 2
      - The small-signal decks hold only ``cmfb``. The summing nodes float to wherever gmin puts them, so the input tail can have more headroom than in the integrator while every figure is printed.
      - serious
-     - The decks also servo the summing-node common mode to VCM at DC only, print ``sum_cm_error_mv`` and withhold every figure past 20 mV.
-     - ``ota1_ac``, ``ota2_ac``, ``noise``
+     - The decks also servo the summing-node common mode to VCM at DC only, print ``sum_cm_error_mv`` and withhold every figure past 20 mV. With that servo removed and the default gmin, ``ota1_ac`` at ss_cold in mode L put the summing-node common mode 42 mV below VCM, so the case held.
+     - project rows ``ota1_ac_summing_cm``, ``ota2_ac_summing_cm`` and ``noise_summing_cm`` (within 20 mV of VCM)

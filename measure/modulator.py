@@ -127,14 +127,21 @@ def swing(columns, mask, prefix):
     return max(float(np.max(np.abs(columns[prefix + side][mask] - vcm))) for side in ("p", "n"))
 
 
-def settle_cycles(columns, starts, period):
-    """Last cycle whose output common mode of either OTA, late in phase 2, is outside the band."""
+def common_modes(columns, starts, period):
+    """Output common mode of each OTA and VCM, late in phase 2 of every cycle."""
     time = columns["time"]
     instants = starts + 0.97 * period
     vcm = np.interp(instants, time, columns["vcm"])
+    modes = [0.5 * (np.interp(instants, time, columns[prefix + "p"]) + np.interp(instants, time, columns[prefix + "n"]))
+             for prefix in ("x1", "x2")]
+    return modes, vcm
+
+
+def settle_cycles(columns, starts, period):
+    """Last cycle whose output common mode of either OTA, late in phase 2, is outside the band."""
+    modes, vcm = common_modes(columns, starts, period)
     last = 0
-    for prefix in ("x1", "x2"):
-        common = 0.5 * (np.interp(instants, time, columns[prefix + "p"]) + np.interp(instants, time, columns[prefix + "n"]))
+    for common in modes:
         outside = np.nonzero(np.abs(common - vcm) > CM_BAND_V)[0]
         if len(outside):
             last = max(last, int(outside[-1]) + 1)
@@ -177,19 +184,28 @@ def figures(columns, vin):
     }
     if result["cmfb_start_v"] <= CMFB_START_BAND_V:
         result["settle_cycles"] = settle_cycles(columns, starts, period)
-    return result, bits
+    return result, bits, starts, period
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vin = float(os.environ["SIGNOFF_VIN"])
     try:
-        result, bits = figures(read_columns(os.path.join(folder, "modulator.dat")), vin)
+        columns = read_columns(os.path.join(folder, "modulator.dat"))
+        result, bits, starts, period = figures(columns, vin)
     except MeasureError as error:
         print(f"modulator measurement failed: {error}", file=sys.stderr)
         return 1
+    stream = "".join("1" if bit == 1 else "0" if bit == 0 else "x" for bit in bits)
     with open(os.path.join(folder, "bitstream.txt"), "w") as handle:
-        handle.write("".join("1" if bit == 1 else "0" if bit == 0 else "x" for bit in bits) + "\n")
+        handle.write(stream + "\n")
+
+    # the log shows the start-up and the decisions, not only the figures
+    print(f"cmfb control nodes at the start: {columns['cmfb1'][0]:.3f} V (OTA1), {columns['cmfb2'][0]:.3f} V (OTA2)")
+    modes, vcm = common_modes(columns, starts, period)
+    for cycle in range(min(40, len(starts))):
+        print(f"cycle {cycle + 1}: output common mode {modes[0][cycle]:.3f} V (OTA1), {modes[1][cycle]:.3f} V (OTA2), VCM {vcm[cycle]:.3f} V")
+    print(f"decisions, cycles 1 to {CYCLES}: {stream}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

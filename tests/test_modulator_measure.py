@@ -56,22 +56,22 @@ def pattern(ones_in_four, cycles=256):
 
 
 def test_density_of_known_pattern():
-    result, bits = modulator.figures(waveform(pattern(3)), vin=0.2)
+    result, bits, _, _ = modulator.figures(waveform(pattern(3)), vin=0.2)
     assert result["density"] == pytest.approx(0.75, abs=1e-9)
     assert result["density_error"] == pytest.approx(0.0, abs=1e-9)
     assert list(bits) == pattern(3)
 
 
 def test_density_error_follows_sign_and_scale_of_input():
-    result, _ = modulator.figures(waveform(pattern(3)), vin=-0.2)
+    result, *_ = modulator.figures(waveform(pattern(3)), vin=-0.2)
     assert result["density_error"] == pytest.approx(0.5, abs=1e-9)
-    result, _ = modulator.figures(waveform(pattern(3)), vin=0.1)
+    result, *_ = modulator.figures(waveform(pattern(3)), vin=0.1)
     assert result["density_error"] == pytest.approx(0.125, abs=1e-9)
 
 
 def test_each_cycle_reads_its_own_decision():
     bits = [int(value) for value in np.random.default_rng(7).integers(0, 2, 256)]
-    _, read = modulator.figures(waveform(bits), vin=0.0)
+    _, read, _, _ = modulator.figures(waveform(bits), vin=0.0)
     assert list(read) == bits
 
 
@@ -89,11 +89,11 @@ def test_unresolved_bit_is_not_a_decision():
 
 
 def test_swings_and_headroom():
-    result, _ = modulator.figures(waveform(pattern(2), x1=0.3, x2=0.5), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2), x1=0.3, x2=0.5), vin=0.0)
     assert result["x1_swing_v"] == pytest.approx(0.15, abs=1e-9)
     assert result["x2_swing_v"] == pytest.approx(0.25, abs=1e-9)
     assert result["headroom_v"] == pytest.approx(0.9 - 0.25, abs=1e-9)
-    result, _ = modulator.figures(waveform(pattern(2), x1=0.5, x2=0.3), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2), x1=0.5, x2=0.3), vin=0.0)
     assert result["x1_swing_v"] == pytest.approx(0.25, abs=1e-9)
     assert result["headroom_v"] == pytest.approx(0.9 - 0.25, abs=1e-9)
 
@@ -102,7 +102,7 @@ def test_swing_ignores_cycles_before_the_window():
     columns = waveform(pattern(2))
     early = columns["time"] < FIRST_EDGE + 31.5 * PERIOD
     columns["x1p"][early] = 1.5
-    result, _ = modulator.figures(columns, vin=0.0)
+    result, *_ = modulator.figures(columns, vin=0.0)
     assert result["x1_swing_v"] == pytest.approx(0.05, abs=1e-9)
 
 
@@ -110,35 +110,35 @@ def test_settle_takes_the_later_of_both_amplifiers():
     def late_until(last):
         return lambda cycle: np.where(cycle < last, 0.2, 0.0)
 
-    result, _ = modulator.figures(waveform(pattern(2), cm1=late_until(12), cm2=late_until(5)), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=late_until(12), cm2=late_until(5)), vin=0.0)
     assert result["settle_cycles"] == 12
-    result, _ = modulator.figures(waveform(pattern(2), cm1=late_until(5), cm2=late_until(12)), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=late_until(5), cm2=late_until(12)), vin=0.0)
     assert result["settle_cycles"] == 12
-    result, _ = modulator.figures(waveform(pattern(2)), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2)), vin=0.0)
     assert result["settle_cycles"] == 0
 
 
 def test_small_common_mode_error_is_settled():
-    result, _ = modulator.figures(waveform(pattern(2), cm1=lambda cycle: np.full(cycle.shape, 0.04)), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=lambda cycle: np.full(cycle.shape, 0.04)), vin=0.0)
     assert result["settle_cycles"] == 0
 
 
 def test_no_settle_figure_without_adverse_start():
     columns = waveform(pattern(2))
     columns["cmfb1"][:] = 0.6
-    result, _ = modulator.figures(columns, vin=0.0)
+    result, *_ = modulator.figures(columns, vin=0.0)
     assert result["cmfb_start_v"] == pytest.approx(1.2, abs=1e-9)
     assert "settle_cycles" not in result
 
 
 def test_adverse_start_swaps_rails_for_negative_input():
-    result, _ = modulator.figures(waveform(pattern(1)), vin=-0.2)
+    result, *_ = modulator.figures(waveform(pattern(1)), vin=-0.2)
     assert result["cmfb_start_v"] == pytest.approx(VDD, abs=1e-9)
     assert "settle_cycles" not in result
 
 
 def test_power_counts_every_source_with_its_sign():
-    result, _ = modulator.figures(waveform(pattern(2), supply_current=50e-6), vin=0.0)
+    result, *_ = modulator.figures(waveform(pattern(2), supply_current=50e-6), vin=0.0)
     assert result["power_uw"] == pytest.approx(1.8 * 50 + 1.1 - 0.7, rel=1e-6)
 
 
@@ -150,7 +150,7 @@ def test_reads_written_columns(tmp_path):
     path = tmp_path / "modulator.dat"
     np.savetxt(path, data, header=" ".join(header), comments="")
     read = modulator.read_columns(str(path))
-    result, _ = modulator.figures(read, vin=0.2)
+    result, *_ = modulator.figures(read, vin=0.2)
     assert result["density"] == pytest.approx(0.75, abs=1e-9)
 
 

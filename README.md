@@ -26,9 +26,43 @@ The loop is the generic second-order topology with G1 = G2 = G3 = 0.4. Both DAC 
 
 ## Results
 
-Figures from the transistor schematics, as printed by `signoff run signoff/gwasd2.toml` in the run named beside them. Nothing is drawn yet, so no figure is extracted, and the model does not exist yet. Noise figures are estimates from `.noise` plus kT/C.
+The run is `.ci/run` on a clean clone of commit c94627e (2026-12-23), whose `signoff run signoff/gwasd2.toml` ended SIGNOFF OPEN with every built row met. Each figure is the worst over the corners where its row runs (tt, ss_cold and ff_hot), from the transistor schematics with estimated wire loads. Nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The noise figures are estimates from `.noise` plus kT/C.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| ones density off 0.25 / 0.75 at -0.2 / +0.2 V | at most 0.02 | 0.0045 | ss_cold, mode H, -0.2 V |
+| ones density off 0.5 + vin / 0.8 at -0.3, 0, +0.3 V | at most 0.02 | 0.0045 | tt, mode L, 0 V |
+| integrator headroom to either rail | at least 0.2 V | 0.647 V | ff_hot, mode H, +0.2 V |
+| start-up from adverse CMFB charge | at most 32 cycles | 12 cycles | ss_cold, mode H, -0.2 V |
+| analog power, mode L | at most 160 uW | 60.6 uW | tt |
+| analog power, mode H | at most 500 uW | 168.3 uW | tt |
+| OTA1 DC gain with its load | at least 60 dB | 67.3 dB | ff_hot, mode L |
+| OTA1 phase margin, least of phase 1 and 2 | at least 60 deg | 69.9 deg | ff_hot, mode H |
+| OTA1 common-mode phase margin | at least 45 deg | 62.6 deg | ss_cold, mode L |
+| OTA2 phase margin | at least 45 deg | 85.7 deg | ff_hot, mode H |
+| OTA2 common-mode phase margin | at least 45 deg | 85.0 deg | tt, mode L |
+| input noise, mode L, 0.5 to 500 Hz (estimate) | at most 20 uV | 16.3 uV | ff_hot |
+| input noise, mode H, 0.5 Hz to 4 kHz (estimate) | at most 30 uV | 20.1 uV | ff_hot |
+| first-integrator offset, 20 seeds | at most 6 mV | 2.32 mV | tt |
+| model SNDR, mode L / mode H | at least 76 / 70 dB | not built | |
+| model against transistors | at most 0.015 | not built | |
+| decimator bench, reset test, flow and slack | | not built | |
+
+The project's own rows:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| x1 swing from VCM, +0.3 V | at most 0.3 V | 0.192 V | tt, mode H |
+| x2 swing from VCM, +0.3 V | at most 0.3 V | 0.233 V | tt, mode H |
+| CMFB control nodes at their adverse rails at the start | within 0.1 V | 0 V | every corner |
+| unit switch on-resistance, 0.7 to 1.1 V | at most 10 kohm | 5.12 kohm | ss_cold |
+| dead time between phase groups | 3 to 30 ns | 4.51 ns (least), 6.38 ns (most) | ff_hot, ss_cold |
+| lag of a delayed phase | at least 1 ns | 1.76 ns | ff_hot |
+| comparator decision for 1 mV | at most 1.5 ns | 0.648 ns | ss_cold |
+| bit settled before p2d rises, 10 uV | at least 0 ns | 7.38 ns | ff_hot |
+| OTA1 / OTA2 phase margin at unity feedback in reset | at least 45 deg | 68.5 / 87.7 deg | ff_hot, mode H |
+
+The stretch row of 10 uV mode-L noise is missed (16.3 uV at ff_hot), and the planted C_I3 sign fault is caught by the x2 swing row (1.05 V with the fault in a run at tt). Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Use
 
@@ -54,4 +88,6 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, I
 
 ## Run times
 
-RUN_TIMES
+A whole `.ci/run` on a clean clone of commit c94627e took 20 min 5 s on 8 cores, of which `signoff run` spent 898 s on the rows and 293 s on the planted fault. Each whole-modulator transient of 256 cycles took 287 to 315 s there, with eight running at once, and `make run` took 5 min 18 s on its own, set-up included. That is at the 5-minute budget for one transient at tt, not clearly under it.
+
+The time goes into the comparator's regeneration and the clock edges. A maximum step of a fortieth of a clock period in place of a hundredth saved about 5 %, and the print step saved nothing. Trapezoidal integration ran the first-cut blocks in about 3.5 minutes but flipped comparator decisions of up to 0.19 V, and with Gear integration a looser reltol (2e-3) or vntol (10 uV) brought wrong decisions back, so the deck keeps Gear at the default tolerances. The run time is listed in `signoff/pending` until it is clearly under budget.
