@@ -43,7 +43,7 @@ cbit bit 0 10f
 * adverse cmfb charge at power-up
 .ic v(xdut.cmfb1)={rail1} v(xdut.cmfb2)={rail2}
 
-* gear, because trapezoidal ringing through the comparator's regeneration flipped decisions of 80 mV
+* gear, because trapezoidal ringing through the comparator's regeneration flipped decisions of up to 0.19 V
 .options method=gear
 .tran {tclk/400} {tstop} 0 {tclk/100}
 

@@ -10,7 +10,8 @@ xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db gwasd2_clock
 * supply, bias and mode L
 vvdd vdd 0 {vdd}
 iibias vdd ibias 5u
-vmode mode 0 0
+vmode mode_src 0 0
+rmode mode_src mode 50
 
 * references and common mode, 100 ohm with 100 pF at the pin
 vvrefp vrefp_src 0 1.1
@@ -37,10 +38,14 @@ rrst rst_src rst 50
 * dac gates alternating +1 and -1
 * a gate opens with p2d and closes between the fall of p2d and the rise of p1 at the typical
 * corner, as the comparator gating does, so that its charge injection stays off the summing node
-vdp dp 0 pulse(0 {vdd} 12n 2n 2n {tclk/2-6n} {2*tclk})
-vdpb dpb 0 pulse({vdd} 0 12n 2n 2n {tclk/2-6n} {2*tclk})
-vdn dn 0 pulse(0 {vdd} {tclk+12n} 2n 2n {tclk/2-6n} {2*tclk})
-vdnb dnb 0 pulse({vdd} 0 {tclk+12n} 2n 2n {tclk/2-6n} {2*tclk})
+vdp dp_src 0 pulse(0 {vdd} 12n 2n 2n {tclk/2-6n} {2*tclk})
+rdp dp_src dp 50
+vdpb dpb_src 0 pulse({vdd} 0 12n 2n 2n {tclk/2-6n} {2*tclk})
+rdpb dpb_src dpb 50
+vdn dn_src 0 pulse(0 {vdd} {tclk+12n} 2n 2n {tclk/2-6n} {2*tclk})
+rdn dn_src dn 50
+vdnb dnb_src 0 pulse({vdd} 0 {tclk+12n} 2n 2n {tclk/2-6n} {2*tclk})
+rdnb dnb_src dnb 50
 
 * second integrator sampling load, c_i2 of 0.4 pF per side
 xlsp x1p lbp p2d p2db vdd 0 gwasd2_switch
