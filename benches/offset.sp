@@ -1,4 +1,7 @@
 gwasd2 first integrator, input-referred offset with the DAC alternating
+.include spice/gwasd2_switch.sp
+.include spice/gwasd2_bias.sp
+.include spice/gwasd2_clock.sp
 .param tclk={1/256e3}
 .param trst={4.75*tclk}
 .param tstop={47*tclk}

@@ -64,11 +64,4 @@ xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * pfet twice the nfet for balanced edges
 xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
-* wire loads
-* summing nodes run across the capacitor array
-cw_sump sump vss 30f
-cw_sumn sumn vss 30f
-* outputs run to the second integrator
-cw_outp outp vss 40f
-cw_outn outn vss 40f
 .ends gwasd2_integrator1

@@ -8,8 +8,11 @@ xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0
 xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.6 as=20.9 pd=4.64 ps=21.2
 * unit source into the cmfb reference diode
 xpr vbref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
-* replica of a folding source at a third of its current
-xnr vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=6 ad=0.774 as=0.774 pd=5.92 ps=5.92
+* replica of a folding source at a third of its current, under a copy of the cascode
+* the cascode carries one unit like the real ones, so the replica's drain sits at the folding-node voltage
+* and vbref is the gate voltage that the folding sources need
+xnr vbx vbref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=6 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xncr vbref ncas vbx vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * unit source into the nmos cascode bias
 xpn ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
 * long and narrow so ncas leaves the folding sources a saturation voltage
@@ -26,8 +29,9 @@ xp2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=3
 
 * folding sources
 * 48 um2 each for flicker, long for a low gm against the pair
-xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* three fingers of the replica's width, since a narrower device needs some 20 mV more gate drive
+xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=3 ad=1.547 as=1.547 pd=3.83 ps=3.83
+xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=3 ad=1.547 as=1.547 pd=3.83 ps=3.83
 
 * nmos cascodes
 * short for a high folding-node pole
@@ -58,13 +62,4 @@ xs6 rbp cmfb p2 p2b vdd vss gwasd2_switch
 xs7 rtn outn p2 p2b vdd vss gwasd2_switch
 xs8 rbn cmfb p2 p2b vdd vss gwasd2_switch
 
-* wire loads
-* output route to the integrator and cmfb
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-* folding nodes, short
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-* cmfb node across both folding gates
-cw_cmfb cmfb vss 5f
 .ends gwasd2_ota1

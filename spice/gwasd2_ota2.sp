@@ -8,8 +8,11 @@ xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps
 xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.7
 * unit source into the cmfb reference diode
 xpr vbref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* replica of a folding source at a third of its current
-xnr vbref vbref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=6 ad=0.194 as=0.194 pd=1.92 ps=1.92
+* replica of a folding source at a third of its current, under a copy of the cascode
+* the cascode carries one unit like the real ones, so the replica's drain sits at the folding-node voltage
+* and vbref is the gate voltage that the folding sources need
+xnr vbx vbref vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=6 ad=0.194 as=0.194 pd=1.92 ps=1.92
+xncr vbref ncas vbx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * unit source into the nmos cascode bias
 xpn ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * long and narrow so ncas leaves the folding sources a saturation voltage
@@ -26,8 +29,9 @@ xp2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35
 
 * folding sources
 * 12 um2 each, at the first ota's current density
-xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three fingers of the replica's width, since a narrower device needs more gate drive
+xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=3 ad=0.387 as=0.387 pd=1.83 ps=1.83
+xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=3 ad=0.387 as=0.387 pd=1.83 ps=1.83
 
 * nmos cascodes
 * short for a high folding-node pole
