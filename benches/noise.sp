@@ -1,116 +1,43 @@
 gwasd2 ota1 input-referred noise estimate
+.include benches/integrator_networks.sp
 .param servo_shift=0
 .option gmin=1e-15
 
 * ota1 with its phase 2 load, servos as in ota1_ac
-.subckt noise_fixture vdd modes ph1=0 rst=0 servo=1
-
-* references through 100 ohm, 100 pF at the pin
-vcms vcms 0 0.9
-rcm vcms vcm 100
-ccm vcm 0 100p
-vrps vrps 0 1.1
-rrp vrps vrefp 100
-crp vrefp 0 100p
-vrns vrns 0 0.7
-rrn vrns vrefn 100
-crn vrefn 0 100p
-rmode modes mode 100
-
-* frozen phase levels
-vp1 p1 0 {ph1*vdd}
-vp1b p1b 0 {(1-ph1)*vdd}
-vp2 p2 0 {(1-ph1)*vdd}
-vp2b p2b 0 {ph1*vdd}
-vrs rs 0 {rst*vdd}
-vrsb rsb 0 {(1-rst)*vdd}
-
-* bias
-iref vdd ibias 5u
-xbias vdd 0 ibias mode ib ib2 gwasd2_bias
+.subckt noise_fixture vdd modes
+xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support
 rib2 vdd ib2 1k
 
 * noise is referred to a source in series with the positive gate
 vnin gp sp dc 0 ac 1
 xota vdd 0 gp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
-
 vop oxp op dc 0
 von oxn on dc 0
-
-* input sources at vcm
-rinp vinp vcm 1k
-rinn vinn vcm 1k
-
-* sampling caps, bottom plates on vref as for a bit of 1
-xcsp ctp cbp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xcsn ctn cbn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xtsp1 ctp sp p2 p2b vdd 0 gwasd2_switch
-xtsp2 ctp sp p2 p2b vdd 0 gwasd2_switch
-xtsn1 ctn sn p2 p2b vdd 0 gwasd2_switch
-xtsn2 ctn sn p2 p2b vdd 0 gwasd2_switch
-xtcp1 ctp vcm p1 p1b vdd 0 gwasd2_switch
-xtcp2 ctp vcm p1 p1b vdd 0 gwasd2_switch
-xtcn1 ctn vcm p1 p1b vdd 0 gwasd2_switch
-xtcn2 ctn vcm p1 p1b vdd 0 gwasd2_switch
-xbip1 cbp vinp p1 p1b vdd 0 gwasd2_switch
-xbip2 cbp vinp p1 p1b vdd 0 gwasd2_switch
-xbin1 cbn vinn p1 p1b vdd 0 gwasd2_switch
-xbin2 cbn vinn p1 p1b vdd 0 gwasd2_switch
-xbrp1 cbp vrefp p2 p2b vdd 0 gwasd2_switch
-xbrp2 cbp vrefp p2 p2b vdd 0 gwasd2_switch
-xbrn1 cbn vrefn p2 p2b vdd 0 gwasd2_switch
-xbrn2 cbn vrefn p2 p2b vdd 0 gwasd2_switch
-xbxp1 cbp vrefn 0 vdd vdd 0 gwasd2_switch
-xbxp2 cbp vrefn 0 vdd vdd 0 gwasd2_switch
-xbxn1 cbn vrefp 0 vdd vdd 0 gwasd2_switch
-xbxn2 cbn vrefp 0 vdd vdd 0 gwasd2_switch
-
-* integrating caps and reset switches
-xcip sp on sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
-xcin sn op sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
-xrsp sp on rs rsb vdd 0 gwasd2_switch
-xrsn sn op rs rsb vdd 0 gwasd2_switch
-
-* second integrator input caps
-xc2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-xc2n t2n b2n sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
-xb2p b2p op p2 p2b vdd 0 gwasd2_switch
-xb2n b2n on p2 p2b vdd 0 gwasd2_switch
-xb2cp b2p vcm p1 p1b vdd 0 gwasd2_switch
-xb2cn b2n vcm p1 p1b vdd 0 gwasd2_switch
-xt2p t2p vcm p2 p2b vdd 0 gwasd2_switch
-xt2n t2n vcm p2 p2b vdd 0 gwasd2_switch
-xt2sp t2p vcm p1 p1b vdd 0 gwasd2_switch
-xt2sn t2n vcm p1 p1b vdd 0 gwasd2_switch
-
-* dc-only servos
-* each error passes a 1e12 s low pass, so ac and noise see no servo gain
-bocm ocme 0 v={(v(oxp)+v(oxn))/2-v(vcm)-servo_shift}
-rocm ocme ocmf 1g noisy=0
-cocm ocmf 0 1k
-bocmc ocmc 0 v={0.6+1e4*v(ocmf)}
-rocmh ocmc cmfb 1t noisy=0
-bsum sume 0 v={servo*((v(sp)+v(sn))/2-v(vcm))}
-rsum sume sumf 1g noisy=0
-csum sumf 0 1k
-bdif dife 0 v={servo*(v(oxp)-v(oxn))}
-rdif dife diff 1g noisy=0
-cdif diff 0 1k
-bsp spc 0 v={0.9-1e4*v(sumf)-100*v(diff)}
-bsn snc 0 v={0.9-1e4*v(sumf)+100*v(diff)}
-rsph spc sp 1t noisy=0
-rsnh snc sn 1t noisy=0
+xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
+xservo oxp oxn sp sn vcm cmfb dc_servo
 .ends noise_fixture
 
 vdd vdd 0 {vdd}
 vmodes modes 0 {mode*vdd}
 xn vdd modes noise_fixture
 
-* capacitor probes for the corner's mim value
+* capacitor probes for the corner's mim value, cs1 and ci1 in their own units
 vcs cst 0 dc 0 ac 1
-xcs cst 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcs0 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs1 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs2 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs3 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 vci cit 0 dc 0 ac 1
-xci cit 0 sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
+xci0 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci1 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci2 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci3 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci4 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci5 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci6 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci7 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci8 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci9 cit 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * temperature in kelvin
 btemp tk 0 v=temper+273.15
@@ -138,7 +65,7 @@ echo "operating point in phase 2, volts: nmos cascode bias $&op_ncas, pmos casco
 
 let cm_error = 1000*((v(xn.oxp)+v(xn.oxn))/2-v(xn.vcm))
 let sum_error = 1000*((v(xn.sp)+v(xn.sn))/2-v(xn.vcm))
-let lp_error = abs(v(xn.ocme)-v(xn.ocmf))
+let lp_error = abs(v(xn.xservo.ocme)-v(xn.xservo.ocmf))
 let mode_level = v(modes)/v(vdd)
 let kelvin = v(tk)
 echo "op_cm_error_mv = $&cm_error"

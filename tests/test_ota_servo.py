@@ -29,6 +29,7 @@ def shifted_deck(shift):
     if default not in body:
         pytest.fail("ota1_ac.sp no longer sets servo_shift")
     body = body.replace(default, f".param servo_shift={shift}")
+    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     lines = [
         "ota1_ac with a shifted servo target",
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
