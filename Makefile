@@ -4,7 +4,9 @@ VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
-.PHONY: all setup build run test signoff lock clean
+.PHONY: all setup build layout crossings run test signoff lock clean
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: build
 
@@ -14,6 +16,14 @@ setup:
 build: setup
 	$(PYTHON) -m compileall -q measure
 
+layout:
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/gwasd2.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s build/layout/gwasd2_integrator1.gds -a -s build/layout/gwasd2_ota1.gds -a -s build/layout/gwasd2_integrator1.lef
+
+crossings: build layout
+	$(PYTHON) crossings/crossings.py
+
 run: build
 	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) --at mode=$(MODE)
 	@echo "bitstream, cycles 1 to 256:"
@@ -22,7 +32,7 @@ run: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
 
 lock:

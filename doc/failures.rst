@@ -7,7 +7,10 @@ Modulator
 ---------
 
 First OTA output common mode 90 mV low in the whole loop
-   The first whole-modulator run (tt, mode H, +0.2 V) settled OTA1's output common mode at 0.81 V, so ``settle_cycles`` read 256. The Castello CMFB sets the output common mode to VCM plus the difference between the control voltage the folding sources need and the CMFB reference, and the reference replica did not match the folding sources. The small-signal decks hold ``cmfb`` with a servo and cannot see this, so only the transient shows it. After the later OTA1 changes listed below (bias devices, tail and folding sources resized) the common mode settles 20 to 35 mV below VCM at tt, inside the 50 mV band of the start-up row. The reference still does not track the folding sources exactly, and a closer replica remains to be done.
+   The first whole-modulator run (tt, mode H, +0.2 V) settled OTA1's output common mode at 0.81 V, so ``settle_cycles`` read 256. The Castello CMFB sets the output common mode to VCM plus the difference between the control voltage the folding sources need and the CMFB reference, and the reference replica did not match the folding sources. The small-signal decks hold ``cmfb`` with a servo and cannot see this, so only the transient shows it. After the later OTA1 changes listed below (bias devices, tail and folding sources resized) the common mode settles 20 to 35 mV below VCM at tt, inside the 50 mV band of the start-up row. The reference still did not track the folding sources, which the next entry mends.
+
+CMFB reference 16 to 46 mV above the folding sources' gate voltage
+   A Castello CMFB settles the output common mode at VCM plus the difference between the gate voltage that the folding sources need and the reference. The reference diode sat 16 to 46 mV high in ``ota1_ac`` and ``ota2_ac`` at the three corners, so the output common mode settled up to 48 mV low in the whole loop (OTA2, ss_cold, mode H). A cascode copy on the replica put its drain at the folding-node voltage but left the error at 13 to 46 mV, because the copy was scaled to a third like the replica and ran at three times the real cascode's current density, so the replica's drain sat 90 mV low. At the right density the drain matched within 4 mV and the error was still about 25 mV. That part came from the replica's narrower channel (2.67 um against 8 um), which needs about 20 mV more gate drive at the same current density in the kit's binned models. The folding sources are now three fingers of the replica's width, and the reference sits 1 to 15 mV above the needed gate voltage at every corner and in both modes (``signoff sim`` of ota1_ac and ota2_ac, schematic). The rest is the PMOS mirrors' drain voltages, about 3 % of current.
 
 Comparator decisions wrong by up to 0.19 V
    At tt the loop wandered with x2 up to 1.7 V differential while the DC density still looked right, and 41 of 256 decisions disagreed with the sign of x2. Probing the comparator showed the latch first resolving the right way and then flipping, with node voltages alternating in sign from one time step to the next. That is trapezoidal ringing through the StrongARM's fast regeneration, taken with steps of about 0.4 ns. The modulator deck now integrates with ``method=gear``, after which no decision disagreed with x2 in a 75-cycle probe run, and the swings fell to 0.19 V (x1) and 0.35 V (x2). One 256-cycle run went from about 3.5 to about 5 minutes.
