@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/gwasd2.toml
 VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
-.PHONY: all setup build layout crossings run test signoff lock clean
+.PHONY: all setup build layout wiring crossings run test signoff lock clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -13,7 +14,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 
-build: setup
+build: setup layout
 	$(PYTHON) -m compileall -q measure
 
 layout:
@@ -21,7 +22,14 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/gwasd2.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	test -s build/layout/gwasd2_integrator1.gds -a -s build/layout/gwasd2_ota1.gds -a -s build/layout/gwasd2_integrator1.lef
 
-crossings: build layout
+wiring: layout
+	signoff extract signoff/gwasd2_integrator1.toml gwasd2_integrator1 gwasd2_ota1
+	$(PYTHON) -m measure.core_wiring
+
+doc/core_layout.png: layout
+	$(PYTHON_EXE) doc/render_core.py build/layout/gwasd2_integrator1.gds $@
+
+crossings: build
 	$(PYTHON) crossings/crossings.py
 
 run: build
@@ -32,7 +40,7 @@ run: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build
 	signoff run $(CONFIG)
 
 lock:

@@ -2,6 +2,8 @@
 * each fixture freezes one phase of an integrator around its ota, with the integrator's own unit
 * capacitors and unit switches, so the ota sees the load it has in the loop
 
+.include benches/core_wiring.sp
+
 * references, frozen phases and bias of one fixture
 * every fixture has its own, because a shared vcm carried one fixture's cm injection into the others
 .subckt fixture_support vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib1 ib2 ph1=0 rst=0
@@ -109,6 +111,9 @@ xcin9 sp on sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * reset across ci1
 xsrstp sn op rs rsb vdd 0 gwasd2_switch
 xsrstn sp on rs rsb vdd 0 gwasd2_switch
+
+* wiring of the drawn core outside ota1, from its extraction
+xwiring sp sn op on core_wiring
 
 * c_i2 of the second integrator, on x1 in phase 2 and on vcm in phase 1
 xlsinp op lbp p2 p2b vdd 0 gwasd2_switch

@@ -29,7 +29,6 @@ def shifted_deck(shift):
     if default not in body:
         pytest.fail("ota1_ac.sp no longer sets servo_shift")
     body = body.replace(default, f".param servo_shift={shift}")
-    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     lines = [
         "ota1_ac with a shifted servo target",
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt",
@@ -43,6 +42,8 @@ def shifted_deck(shift):
 def test_servo_shift_moves_output_common_mode(tmp_path):
     # ngspice reads the kit's compatibility settings from the working folder
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    # the decks include their fixtures by paths from the project's root
+    (tmp_path / "benches").symlink_to(ROOT / "benches")
     deck = tmp_path / "shifted.sp"
     deck.write_text(shifted_deck(0.1))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=240)
