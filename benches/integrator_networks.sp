@@ -273,8 +273,8 @@ xchn8 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xchn9 on 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * comparator input devices, drains and tail at vdd as in its reset
-xgp vdd op vdd 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xgn vdd on vdd 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xgp vdd op vdd 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xgn vdd on vdd 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * wire loads of the undrawn second integrator, its own estimate and the top level's
 cw_sp sp 0 15f

@@ -137,6 +137,14 @@ def common_modes(columns, starts, period):
     return modes, vcm
 
 
+def cm_error(columns, starts, period):
+    """Settled common-mode error of the OTA whose error is largest in magnitude, cycles 33 to 256, signed."""
+    modes, vcm = common_modes(columns, starts, period)
+    counted = slice(FIRST_COUNTED - 1, CYCLES)
+    errors = np.concatenate([common[counted] - vcm[counted] for common in modes])
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def settle_cycles(columns, starts, period):
     """Last cycle whose output common mode of either OTA, late in phase 2, is outside the band."""
     modes, vcm = common_modes(columns, starts, period)
@@ -164,7 +172,14 @@ def power(columns, mask):
     return float(np.trapezoid(total, time) / (time[-1] - time[0]))
 
 
+REQUIRED = ("time", "clk", "rst", "bit", "vdd", "vcm", "x1p", "x1n", "x2p", "x2n", "cmfb1", "cmfb2") + tuple(
+    name for pair in SUPPLIES for name in pair)
+
+
 def figures(columns, vin):
+    missing = [name for name in REQUIRED if name not in columns]
+    if missing:
+        raise MeasureError(f"missing columns: {', '.join(missing)}")
     starts, period = cycle_starts(columns)
     if len(starts) != CYCLES:
         raise MeasureError(f"{len(starts)} cycles after reset release, not {CYCLES}")
@@ -181,6 +196,7 @@ def figures(columns, vin):
         "x2_swing_v": swing(columns, mask, "x2"),
         "power_uw": 1e6 * power(columns, mask),
         "cmfb_start_v": cmfb_start_error(columns, vin),
+        "cm_error_mv": 1e3 * cm_error(columns, starts, period),
     }
     if result["cmfb_start_v"] <= CMFB_START_BAND_V:
         result["settle_cycles"] = settle_cycles(columns, starts, period)

@@ -7,8 +7,8 @@ xeval_p eval p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 
 * strongarm
 xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide so the pair sees nearly full gate drive at 0.65 V input
-xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 8 um2 for offset, lvt for speed at 0.65 V input (slower at l = 0.18 and 0.25)
-xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 8 um2 for offset, lvt for speed at 0.65 V input (slower at l = 0.18 and 0.25)
+xin_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 4.2 um2, because its channel charge kicks x2 at evaluation; lvt for speed at 0.65 V input (w = 8, l = 0.5 was 0.2 ns slower there)
+xin_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 4.2 um2, because its channel charge kicks x2 at evaluation; lvt for speed at 0.65 V input (w = 8, l = 0.5 was 0.2 ns slower there)
 xlatch_np out_n out_p drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm
 xlatch_nn out_p out_n drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm
 xlatch_pp out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the losing side to vdd, small to keep the latch nodes light

@@ -164,3 +164,43 @@ def test_missing_and_garbled_output_fail(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9\n")
     with pytest.raises(MeasureError):
         modulator.read_columns(str(path))
+
+
+def constant(offset):
+    return lambda cycle: np.full(cycle.shape, offset)
+
+
+def test_common_mode_error_keeps_value_and_sign():
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=constant(0.012)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(12.0, abs=1e-6)
+    result, *_ = modulator.figures(waveform(pattern(2), cm2=constant(-0.007)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(-7.0, abs=1e-6)
+    result, *_ = modulator.figures(waveform(pattern(2)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_common_mode_error_takes_the_larger_magnitude_of_both_amplifiers():
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=constant(-0.015), cm2=constant(0.010)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(-15.0, abs=1e-6)
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=constant(0.010), cm2=constant(-0.015)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(-15.0, abs=1e-6)
+    result, *_ = modulator.figures(waveform(pattern(2), cm1=constant(0.004), cm2=constant(0.009)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(9.0, abs=1e-6)
+
+
+def test_common_mode_error_counts_from_cycle_33():
+    def until(last, before, after):
+        return lambda cycle: np.where(cycle < last, before, after)
+
+    result, *_ = modulator.figures(waveform(pattern(2), cm2=until(32, -0.2, 0.005)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(5.0, abs=1e-6)
+    result, *_ = modulator.figures(waveform(pattern(2), cm2=until(33, -0.2, 0.005)), vin=0.0)
+    assert result["cm_error_mv"] == pytest.approx(-200.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["x1n", "x2p", "vcm"])
+def test_missing_column_fails(name):
+    columns = waveform(pattern(2))
+    del columns[name]
+    with pytest.raises(MeasureError):
+        modulator.figures(columns, vin=0.0)
