@@ -113,3 +113,61 @@ Second review
      - serious
      - The decks also servo the summing-node common mode to VCM at DC only, print ``sum_cm_error_mv`` and withhold every figure past 20 mV. With that servo removed and the default gmin, ``ota1_ac`` at ss_cold in mode L put the summing-node common mode 42 mV below VCM, so the case held.
      - project rows ``ota1_ac_summing_cm``, ``ota2_ac_summing_cm`` and ``noise_summing_cm`` (within 20 mV of VCM)
+
+Review of the first circuit
+---------------------------
+
+These cases were found by reading the netlists, logs and waveforms of the first whole-modulator CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both OTAs settled their output common mode low in the whole loop: OTA2 48 mV below VCM at ss_cold in mode H, 2 mV inside the 50 mV band of the start-up row, and OTA1 30 mV low. The CMFB reference diode did not see the folding sources' drain voltage, and no row bounded the settled error.
+     - moderate
+     - The reference is a replica of a folding source under a copy of the NMOS cascode at the same current density, and the folding sources are fingers of the replica's width. The modulator measurement prints ``cm_error_mv``, the settled error of either OTA over cycles 33 to 256.
+     - project row ``cm_error`` (within 20 mV, every corner, both modes, on the density runs)
+   * - 2
+     - At tt, mode H and -0.3 V, ``x2_swing_v`` was 0.3025 V against the project's 0.3 V bound, which was checked at +0.3 V only.
+     - moderate
+     - The comparator's input pair is smaller (W 12 / L 0.35), which cuts the charge it draws from x2 at evaluation from about 27 to 16 fC, and OTA2's refresh switches on the reference side are minimum gates, which removes a 28 mV common-mode sag through phase 1. The swing rows take both -0.3 and +0.3 V.
+     - project rows ``x1_swing`` and ``x2_swing`` at -0.3 and +0.3 V (tt, mode H)
+   * - 3
+     - ``ota1_ac``, ``ota2_ac`` and ``noise`` loaded each OTA with one 1 pF MIM and two switches per position, where the integrators use units of 0.25 pF or 40 fF and one switch, and repeated three quarters of their lines.
+     - minor
+     - One include, ``benches/integrator_networks.sp``, holds each integrator's own network of unit capacitors and unit switches, and the first one carries the drawn core's extracted wiring (``benches/core_wiring.sp``, generated from the extraction). The worst-of-fixtures checks loop over the fixtures.
+     - ``ota1_ac``, ``ota2_ac``, ``noise``; ``tests/test_ota_servo.py``, ``tests/test_core_wiring.py``
+   * - 4
+     - One whole-modulator transient took about 5 minutes at tt, at the budget.
+     - moderate
+     - ngspice's KLU solver was measured on full runs and not kept, because it changed decisions (see ``doc/failures.rst``). The deck's tolerances stay as they are.
+     - run times in the README
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A kind-analog configuration for the core that lists bias, clock and switch can never pass, because a row fails as "has no layout yet" whenever its bench holds a listed cell without a layout, and the offset deck holds all three.
+     - serious
+     - ``signoff/gwasd2_integrator1.toml`` lists only the drawn cells. The integrator names the switch's file beside its own for LVS, and the offset deck includes the schematics of the undrawn blocks, which ``gwasd2.toml`` replaces with its listed cells.
+     - the ``offset`` row of ``gwasd2_integrator1.toml``, 20 seeds on the extraction
+   * - 18
+     - CI would take 45 to 50 minutes: 27 whole-modulator transients, faults started only after every other check, and the core's configuration run after the main one.
+     - serious
+     - No planted fault reruns a whole-modulator row at every corner, the two configurations run side by side, and the crossings run outside CI with rows that take an existing corner.
+     - CI wall time in the README

@@ -18,6 +18,18 @@ Comparator decisions wrong by up to 0.19 V
 Second-integrator outputs kicked by 0.19 V
    With the loop correct, x2 still reached 0.35 V from VCM, above the project's 0.3 V row, in spikes at the start of each phase. The comparator's kickback at evaluation and the charge dump of C_I2 and C_I3 at the start of phase 1 moved both outputs together by up to 0.19 V, because OTA2's outputs had no load but C_F2 to a floating summing node. Ten 40 fF units per side now hold each output to ground, and x2 fell to 0.23 V at +0.3 V in mode H. OTA2's phase margin rose to 86 degrees and its unity-gain frequency fell to 3.9 MHz (mode L) and 10 MHz (mode H) at tt, still far above what a half period needs.
 
+Second-integrator outputs peaked at the fall of p1
+   At -0.3 V in mode H, x2 came within a few mV of the project's 0.3 V bound (0.3025 V in one CI run), which had been checked at +0.3 V only. A probe run with ammeters in the comparator's inputs showed that the StrongARM's input pair draws about 27 fC of channel charge from each x2 node when evaluation starts, so both outputs stepped down by about 55 mV, and the reset returned it at the start of phase 1. The input pair went from W 16 / L 0.5 to W 12 / L 0.35 (16 fC, a 33 mV step), and x2 fell to 0.186 V at -0.3 V and 0.209 V at +0.3 V at tt in mode H with the extracted core.
+
+OTA2 output common mode 28 mV low through phase 1
+   The Castello refresh switches were unit transmission gates with a 4 um PMOS. At the fall of p2 they left their channel charge on ``cmfb``, where the sense capacitors are less than half of the node's capacitance. The switches on the reference and control side are now minimum transmission gates, and the phase-1 sag is about 4 mV. OTA1 still shows a sag of about 17 mV in phase 1 against 5 mV in phase 2, which no row reaches because the common mode is judged late in phase 2.
+
+First-integrator common mode 110 mV low in phase 1 at ff_hot with mismatch
+   The 20 offset seeds at ff_hot on the extracted core gave no figure for 3 seeds, because OTA1's output common mode sat 0.784 to 0.790 V late in phase 1 (0.829 V late in phase 2 in one of them), outside the deck's 0.1 V window. OTA1's refresh switches on the reference and control side were still unit transmission gates, as OTA2's had been. They are now minimum gates in the schematic and the layout. On the schematic the same 20 seeds at ff_hot moved the phase-1 common mode from 0.877 to 0.904 V before to 0.891 to 0.905 V after. On the extracted core every seed now gives a figure (at most 2.49 mV), but the phase-1 common mode still spreads from 0.847 to 0.938 V, seven times the schematic's spread. The cause in the layout is not found yet and is listed in ``signoff/pending``.
+
+KLU solver changed decisions
+   ``.options klu`` beside ``method=gear`` ran the schematic modulator (+0.2 V, mode H, 256 cycles, six runs at once) in 218 to 224 s against 265 to 268 s with the default solver. The bitstreams agreed at tt, but 20 of 256 decisions differed at ss_cold and 14 at ff_hot, and settle_cycles at tt and headroom at ff_hot moved. A small solver difference is enough to move the loop onto another, equally valid, pattern at a DC input, so the figures would depend on the solver. The deck keeps the default solver.
+
 First OTA and bias
 ------------------
 
@@ -48,6 +60,9 @@ Small decisions followed the previous bit
 Decision of 1.86 ns at ss_cold and 0.65 V common mode
    The pull-down through the input pair was weak at low gate drive. The input pair became lvt W = 16 um, L = 0.5 um, the tail was widened, the latch and reset PMOS were made smaller and the first buffers and NAND gates stronger, which gave 1.21 ns.
 
+Comparator input pair of 4 um2 too slow at 0.65 V
+   The first smaller pair against the x2 kick (W 8 / L 0.5) slowed the 1 mV decision at ss_cold and 0.65 V input common mode from 1.21 to 1.45 ns, close to the 1.5 ns bound. W 12 / L 0.35 gives 1.27 ns there with nearly the same kick.
+
 10 uV decisions wrong at 0.65 V common mode
    The solver error was as large as the input. The timing deck runs with reltol 1e-6 and vntol 1e-8, which raised one run from about 20 s to about 60 s.
 
@@ -59,3 +74,28 @@ Integrators
 
 DAC switch charge on the summing node in the offset bench
    The first offset bench opened its DAC gates before p2 ended, so the DAC switches' charge injection landed on the summing nodes and gave errors of about 1.2 mV a step. The bench gates now open after p2d rises and close between the fall of p2d and the rise of p1, as the comparator's gating does.
+
+Layout
+------
+
+Devices placed off target
+   The kit's ``mos_draw`` centres the whole drawn device, poly contacts included, on the box and not the gate, so the first switch overlapped its two transistors. The script now measures each device's diffusion box and places it by that centre.
+
+Switch n-well notch
+   The generator's PFET well reaches 0.31 um past the p diffusion, not 0.18 um, so it leaked below the drawn well of the switch cell. Abutting switches then broke nwell.2a and the NFET sat 0.21 um from the well. The well now starts 0.31 um below the p diffusion and the NFET moved down.
+
+MIM capacitors 1 um apart
+   Units 1 um apart broke capm.2b (1.2 um between bottom plates) and capm.11 (1.34 um to unrelated metal 3). The gap is now 1.5 um. Magic also refuses a via4 on a MIM contact ("MiM cap contacts are not stackable"), so the top plates are tapped from metal 4 tabs beside each unit.
+
+Summing nodes 32 fF apart
+   The first array pattern gave sump six metal 5 tracks and sumn four, so the two summing nodes were 250.6 and 218.2 fF in the extraction. The pattern now gives each of CI1's halves three slots per column, and the two nodes are 289.2 and 291.3 fF.
+
+Paint landed in a child cell
+   After ``getcell`` the new instance stays selected, so a later ``cellname list self`` returned the child and paint and labels went into ``gwasd2_switch``. The script clears the selection and selects the top cell before reading the parent.
+
+Switches overlapped at half pitch
+   A row of switches placed at half the cell width shorted vinn to the references and VCM, with diffusion and contact errors. The pitch is now the cell width.
+
+Metal 3 notches between via pads
+   Two 0.5 um via pads 0.6 um apart joined by a 0.3 um jog left a 0.1 um notch (met3.2), and one jog drawn on the wrong side of its pad opened sump. Jogs are now 0.5 um wide and cover both pads.
+

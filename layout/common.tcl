@@ -39,21 +39,22 @@ proc common_place {cell x y {orient 0}} {
     getcell $cell $orient child ${cx}um ${cy}um parent ${x}um ${y}um
 }
 
-proc common_draw_switch {} {
-    if {[lsearch [cellname list allcells] gwasd2_switch] >= 0} return
+# unit switch, or a smaller one with the gate contacts kept where the unit has them
+proc common_draw_switch {{cell gwasd2_switch} {wn 1} {wp 4}} {
+    if {[lsearch [cellname list allcells] $cell] >= 0} return
     set parent [cellname list self]
-    common_device gwasd2_switch_n sky130_fd_pr__nfet_01v8_lvt \
-        {w 1 l 0.15 nf 1 guard 0 topc 0 botc 1}
-    common_device gwasd2_switch_p sky130_fd_pr__pfet_01v8_lvt \
-        {w 4 l 0.35 nf 1 guard 0 topc 1 botc 0}
-    load gwasd2_switch -silent
+    common_device ${cell}_n sky130_fd_pr__nfet_01v8_lvt \
+        [list w $wn l 0.15 nf 1 guard 0 topc 0 botc 1]
+    common_device ${cell}_p sky130_fd_pr__pfet_01v8_lvt \
+        [list w $wp l 0.35 nf 1 guard 0 topc 1 botc 0]
+    load $cell -silent
     set width 1.6
     set height 8.0
     set xc 0.8
-    set yn 1.6
-    set yp 4.75
-    common_place gwasd2_switch_n $xc $yn
-    common_place gwasd2_switch_p $xc $yp
+    set yn [expr {1.6 - (1 - $wn) / 2.0}]
+    set yp [expr {4.75 + (4 - $wp) / 2.0}]
+    common_place ${cell}_n $xc $yn
+    common_place ${cell}_p $xc $yp
 
     # wells and taps
     common_rect nwell 0 2.44 $width $height

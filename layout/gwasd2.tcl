@@ -15,6 +15,7 @@ proc ota1_cells {} {
     common_device gwasd2_ota1_csense sky130_fd_pr__cap_mim_m3_1 {w 7.07 l 7.07}
     common_device gwasd2_ota1_crefresh sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}
     common_draw_switch
+    common_draw_switch gwasd2_ota1_refresh 0.42 0.42
 }
 
 # drain strip to a metal2 bus
@@ -294,7 +295,11 @@ proc ota1_cmfb {} {
     global ota1
     set bx $ota1(bx)
     set yb $ota1(yb)
-    for {set i 0} {$i < 8} {incr i} {common_place gwasd2_switch [expr {$bx + 1.6 * $i}] $yb}
+    # minimum gates on the vbref and cmfb side, so their charge leaves cmfb alone at the phase edges
+    for {set i 0} {$i < 8} {incr i} {
+        set cell [expr {$i % 2 ? "gwasd2_ota1_refresh" : "gwasd2_switch"}]
+        common_place $cell [expr {$bx + 1.6 * $i}] $yb
+    }
     set bend [expr {$bx + 12.8}]
 
     # a and b strips onto the buses

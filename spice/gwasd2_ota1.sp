@@ -51,15 +51,21 @@ xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * cmfb refresh, reference in phase 1 and across the sense caps in phase 2
+* minimum gates on the vbref and cmfb side, because a unit switch's charge at the phase edges
+* held the output common mode up to 45 mV low through phase 1 at ff_hot
 xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
 xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
 xs1 rtp vcm p1 p1b vdd vss gwasd2_switch
-xs2 rbp vbref p1 p1b vdd vss gwasd2_switch
+xs2n rbp p1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2p rbp p1b vbref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3 rtn vcm p1 p1b vdd vss gwasd2_switch
-xs4 rbn vbref p1 p1b vdd vss gwasd2_switch
+xs4n rbn p1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4p rbn p1b vbref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs5 rtp outp p2 p2b vdd vss gwasd2_switch
-xs6 rbp cmfb p2 p2b vdd vss gwasd2_switch
+xs6n rbp p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs6p rbp p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs7 rtn outn p2 p2b vdd vss gwasd2_switch
-xs8 rbn cmfb p2 p2b vdd vss gwasd2_switch
+xs8n rbn p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs8p rbn p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends gwasd2_ota1
