@@ -35,7 +35,10 @@ BENCHES = (
 MISMATCH_CORNERS = ("ss_cold", "ff_hot")
 SAMPLES = 20
 
-RUN_LINE = re.compile(r"^(\w+) (\w+)((?: [\w.]+=[-+0-9.eE]+)*): (.+)$")
+# --report rewrites the report from the runs already in build/crossings
+REPORT_ONLY = "--report" in sys.argv[1:]
+
+RUN_LINE = re.compile(r"^(\w+) (\w+)([^:]*): (.+)$")
 
 
 class CrossingError(Exception):
@@ -43,6 +46,11 @@ class CrossingError(Exception):
 
 
 def simulate(config, bench, corner, extra, out, cores=1):
+    if REPORT_ONLY:
+        if not os.path.isfile(out + ".log"):
+            raise CrossingError(f"no earlier run at {out}")
+        with open(out + ".log") as handle:
+            return handle.read()
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", str(cores), "--out", out] + extra
     run = subprocess.run(command, capture_output=True, text=True)
     with open(out + ".log", "w") as handle:
@@ -120,6 +128,8 @@ def main():
         "Each block's shortest bench was run once with ``signoff sim`` on the corners of ``crossings/crossings.toml``,",
         "with the drawn cells extracted where ``signoff/gwasd2.toml`` gives them a layout. The status column is signoff's own.",
         "The offset bench runs two mismatch samples at each crossing, and the modulator one run at +0.2 V in mode H.",
+        "Because that run is forced to mode H, signoff also judges the mode-L power row on it, so that row's status",
+        "does not apply here. The power rows are judged in mode L and mode H at tt in CI.",
         "",
     ]
     missing = []

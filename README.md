@@ -68,7 +68,7 @@ The project's own rows:
 | bit settled before p2d rises, 10 uV | at least 0 ns | 7.4 ns | ff_hot |
 | OTA1 / OTA2 phase margin at unity feedback in reset | at least 45 deg | 71.0 / 87.9 deg | ff_hot, mode H |
 
-The stretch row of 10 uV mode-L noise is missed (15.4 uV at ff_hot). The planted C_I3 sign fault is caught by the x2 swing row (0.99 V with the fault at tt), and the planted array-unit fault by LVS of the core. The corner crossings and the mismatch spread at ss_cold and ff_hot are in `doc/crossings.rst`. Everything that is not built or not met is listed in `signoff/pending`.
+The stretch row of 10 uV mode-L noise is missed (15.4 uV at ff_hot). The planted C_I3 sign fault is caught by the x2 swing row (0.99 V with the fault at tt), and the planted array-unit fault by LVS of the core. The corner crossings and the mismatch spread at ss_cold and ff_hot are in `doc/crossings.rst` (`make crossings`, run once on commit 49a3128 with the extracted core). Every row that applies is met at the five crossings. OTA2's DC gain, which no row bounds, falls to 59.0 dB in mode L at ff and 85 C, and the 20 offset seeds give at most 3.06 mV at ss_cold and 2.49 mV at ff_hot. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Use
 
