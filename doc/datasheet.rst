@@ -101,7 +101,7 @@ Typical values are at tt (1.8 V, 27 C). Worst values are over tt, ss_cold (1.71 
      - 18.9 uV
      - 30 uV
    * - first-integrator offset, 20 seeds
-     - 20 seeds, tt
+     - 0.83 mV standard deviation of the magnitude
      - 3.02 mV
      - 6 mV
    * - OTA1 DC gain, mode L / H

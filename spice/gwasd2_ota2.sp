@@ -56,17 +56,17 @@ xcsn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=5.00 l=5.00
 xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xs1 rtp vcm p1 p1b vdd vss gwasd2_switch
-xs2n rbp p1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2p rbp p1b vbref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n rbp p1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, its channel charge lands on cmfb or the refresh cap
+xs2p rbp p1b vbref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, carries mid-rail with the nfet
 xs3 rtn vcm p1 p1b vdd vss gwasd2_switch
-xs4n rbn p1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs4p rbn p1b vbref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4n rbn p1 vbref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, its channel charge lands on cmfb or the refresh cap
+xs4p rbn p1b vbref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, carries mid-rail with the nfet
 xs5 rtp outp p2 p2b vdd vss gwasd2_switch
-xs6n rbp p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs6p rbp p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs6n rbp p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, its channel charge lands on cmfb or the refresh cap
+xs6p rbp p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, carries mid-rail with the nfet
 xs7 rtn outn p2 p2b vdd vss gwasd2_switch
-xs8n rbn p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs8p rbn p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs8n rbn p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, its channel charge lands on cmfb or the refresh cap
+xs8p rbn p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, carries mid-rail with the nfet
 
 * wire loads
 * output route to the comparator and cmfb

@@ -44,7 +44,7 @@ The run is `.ci/run` on a clean clone of commit 6992165 (2026-12-23), with an em
 | input noise, mode L, 0.5 to 500 Hz (estimate) | at most 20 uV | 15.4 uV | ff_hot | extracted OTA1 |
 | input noise, mode H, 0.5 Hz to 4 kHz (estimate) | at most 30 uV | 18.9 uV | ff_hot | extracted OTA1 |
 | first-integrator offset, 20 seeds | at most 6 mV | 3.02 mV | tt | extracted core |
-| first-integrator offset, 20 seeds, core configuration | at most 6 mV | met (SIGNOFF PASS) | tt | extracted core |
+| first-integrator offset, 20 seeds, core configuration | at most 6 mV | 3.02 mV | tt | extracted core |
 | DRC, LVS, extraction and LEF of the drawn core | zero errors, match | passed | | layout |
 | area of the drawn core (no limit) | | 48,999 um2 | | layout |
 | model SNDR, mode L / mode H | at least 76 / 70 dB | not built | | |
