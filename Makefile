@@ -4,8 +4,9 @@ CONFIG := signoff/gwasd2.toml
 VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
+MODEL_CONFIG ?= signoff/wip_model.toml
 
-.PHONY: all setup build layout wiring crossings run test signoff lock clean
+.PHONY: all setup build layout rtl wiring crossings flow run test signoff lock clean decimator model bits
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -14,13 +15,18 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 
-build: setup layout
+build: setup layout rtl
 	$(PYTHON) -m compileall -q measure
 
 layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/gwasd2.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	test -s build/layout/gwasd2_integrator1.gds -a -s build/layout/gwasd2_ota1.gds -a -s build/layout/gwasd2_integrator1.lef
+
+# the decimator for the modulator deck's d_cosim instance
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/gwasd2_sinc3.vvp rtl/gwasd2_sinc3.sv
 
 wiring: layout
 	signoff extract signoff/gwasd2_integrator1.toml gwasd2_integrator1 gwasd2_ota1
@@ -32,10 +38,24 @@ doc/core_layout.png: layout
 crossings: build
 	$(PYTHON) crossings/crossings.py
 
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
+
 run: build
 	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) --at mode=$(MODE)
 	@echo "bitstream, cycles 1 to 256:"
 	@cat $(SIM)/tt_*/bitstream.txt
+
+decimator: setup
+	$(PYTHON) -m measure.decimator_bench --out build/decimator
+
+model: build
+	signoff sim $(MODEL_CONFIG) model --corner tt --out build/model
+
+bits: build
+	signoff sim $(MODEL_CONFIG) model --corner tt --out build/bits
+	$(PYTHON) -m model.bits build/bits/spec/model/tt/model_params.json
 
 test: build
 	$(PYTHON) -m pytest -q tests

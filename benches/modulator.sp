@@ -40,6 +40,13 @@ vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
 rrst rst_s rst 50
 cbit bit 0 10f
 
+* decimator on the bitstream, in Icarus behind bridges with a nanosecond of delay
+adec_in [clk rst mode bit] [clk_d rst_d mode_d bit_d] dec_in
+.model dec_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+adec [clk_d rst_d mode_d bit_d] [dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13
++ dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] dec
+.model dec d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gwasd2_sinc3.vvp"]
+
 * adverse cmfb charge at power-up
 .ic v(xdut.cmfb1)={rail1} v(xdut.cmfb2)={rail2}
 
@@ -49,11 +56,14 @@ cbit bit 0 10f
 
 .control
 set num_threads=1
+* keep the default trtol, which ngspice drops to 1 once the deck holds an XSPICE device
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 run
 wrdata modulator.dat v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+eprvcd clk_d rst_d bit_d dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid > decimator.vcd
 .endc
 .end

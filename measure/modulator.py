@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from measure import cosim
+
 CYCLES = 256
 FIRST_COUNTED = 33
 CM_BAND_V = 0.05
@@ -203,9 +205,31 @@ def figures(columns, vin):
     return result, bits, starts, period
 
 
+def decimator_inputs(columns):
+    """Every rising clock edge of the run with the bit and rst that the decimator takes there."""
+    time = columns["time"]
+    vdd = columns["vdd"][0]
+    edges = crossings(time, columns["clk"], 0.5 * vdd, rising=True)
+    period = float(np.median(np.diff(edges)))
+    edges = edges[edges + cosim.SAMPLE_FRACTION * period <= time[-1]]
+    level = np.interp(edges, time, columns["bit"])
+    if np.any((level > 0.3 * vdd) & (level < 0.7 * vdd)):
+        raise MeasureError("bit is unresolved at a clock edge")
+    bits = (level > 0.5 * vdd).astype(int)
+    rst = (np.interp(edges, time, columns["rst"]) > 0.5 * vdd).astype(int)
+    return edges, bits, rst, period
+
+
+def decimator_errors(folder, columns, mode):
+    edges, bits, rst, period = decimator_inputs(columns)
+    changes = cosim.read_vcd(os.path.join(folder, "decimator.vcd"))
+    return cosim.compare(changes, edges, bits, rst, mode, period)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vin = float(os.environ["SIGNOFF_VIN"])
+    mode = int(round(float(os.environ["SIGNOFF_MODE"])))
     try:
         columns = read_columns(os.path.join(folder, "modulator.dat"))
         result, bits, starts, period = figures(columns, vin)
@@ -224,6 +248,15 @@ def main():
     print(f"decisions, cycles 1 to {CYCLES}: {stream}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+    # no figure, so its row fails, when the decimator's words can't be read
+    try:
+        errors, words = decimator_errors(folder, columns, mode)
+    except (cosim.CosimError, cosim.sinc3.Sinc3Error, MeasureError) as error:
+        print(f"decimator comparison failed: {error}", file=sys.stderr)
+        return 0
+    print(f"decimator words in the run: {words}")
+    print(f"decimator_word_errors = {errors}")
     return 0
 
 
