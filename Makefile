@@ -4,7 +4,6 @@ CONFIG := signoff/gwasd2.toml
 VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
-MODEL_CONFIG ?= signoff/wip_model.toml
 
 .PHONY: all setup build layout rtl wiring crossings flow run test signoff lock clean decimator model bits
 
@@ -51,10 +50,10 @@ decimator: setup
 	$(PYTHON) -m measure.decimator_bench --out build/decimator
 
 model: build
-	signoff sim $(MODEL_CONFIG) model --corner tt --out build/model
+	signoff sim $(CONFIG) model --corner tt --out build/model
 
 bits: build
-	signoff sim $(MODEL_CONFIG) model --corner tt --out build/bits
+	signoff sim $(CONFIG) model --corner tt --out build/bits
 	$(PYTHON) -m model.bits build/bits/spec/model/tt/model_params.json
 
 test: build

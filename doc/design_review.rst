@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. Each row gives the failing case that was worked, its severity, the fix taken into the design, and the test or run that covers it. Rows marked "not built yet" belong to parts that are still on ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the specification and the plan. Each row gives the failing case that was worked, its severity, the fix taken into the design, and the test or run that covers it.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - The sinc3 gain is 2^24, so a long run of ones wraps a 25-bit word to negative full scale.
      - serious
      - 26-bit datapath, decimator held in reset by ``rst``.
-     - not built yet (decimator bench with all-ones and all-zeros streams)
+     - bench ``decimator`` (all ones and all zeros for 8R bits at both ratios give exactly +2^24 and -2^24) and ``tests/test_sinc3.py``
    * - 6
      - Locked limits of kind models while rows say "extracted".
      - not a fault
      - Kind models simulates the extraction of any cell given a ``layout`` key. The drawn core gets its own configuration of kind analog.
-     - not built yet (layout of the first integrator)
+     - ``layout`` keys of gwasd2_integrator1 and gwasd2_ota1 in ``signoff/gwasd2.toml``, and ``signoff/gwasd2_integrator1.toml``
    * - 7
      - Phase margin taken only in phase 2 misses phase 1, where the load falls and the feedback factor rises, and unity feedback during reset.
      - moderate
@@ -64,7 +64,7 @@ First review
      - Checks pass on nothing: an aborted transient still gives a density, and a decimator whose ``valid`` never rises compares no word.
      - moderate
      - The modulator measurement prints nothing without exactly 224 decisions.
-     - ``tests/test_modulator_measure.py`` (truncated record, unresolved bit); decimator part not built yet
+     - ``tests/test_modulator_measure.py`` (truncated record, unresolved bit); the decimator bench counts a stream that compares no word as a failure, and the modulator measurement prints no ``decimator_word_errors`` without a word in the run (``tests/test_sinc3.py``, ``tests/test_modulator_cosim.py``)
    * - 11
      - No bench for switch, clock and comparator timing, and standard nfet switches are nearly off at mid-rail at 1.71 V and -20 C.
      - moderate
@@ -84,7 +84,7 @@ First review
      - A 2^17-bit SNDR record hides flicker below about 10 Hz in the window's DC lobe.
      - minor
      - 2^20 bits, lower edge stated by the measurement.
-     - not built yet (model and SNDR measurement)
+     - ``measure/sndr.py`` (2^20 bits, lower edge printed: 1.22 Hz in mode L, 4.88 Hz in mode H) and ``tests/test_sndr.py``
    * - 15
      - Figure names and definitions were loose (area name, signed offset, cycle origin, common-mode sampling instant).
      - minor
@@ -149,8 +149,8 @@ These cases were found by reading the netlists, logs and waveforms of the first 
      - ngspice's KLU solver was measured on full runs and not kept, because it changed decisions (see ``doc/failures.rst``). The deck's tolerances stay as they are.
      - run times in the README
 
-Review of the plan for the drawn core
--------------------------------------
+Review of the plan for the drawn core, the model and the decimator
+------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,22 @@ Review of the plan for the drawn core
      - serious
      - ``signoff/gwasd2_integrator1.toml`` lists only the drawn cells. The integrator names the switch's file beside its own for LVS, and the offset deck includes the schematics of the undrawn blocks, which ``gwasd2.toml`` replaces with its listed cells.
      - the ``offset`` row of ``gwasd2_integrator1.toml``, 20 seeds on the extraction
-   * - 18
+   * - 17
+     - A folding-source fault at a tenth of the area raises flicker power ten times and leaves sndr_l near 76 dB, a coin toss. A tenth by W and L together is a hundredth of the area, and a change of W/L moves the bias, so a gain row or a refused operating point would catch it instead.
+     - serious
+     - The planted fault divides both W and L of OTA1's folding sources by 10 in the schematic and the layout script (``tests/faults/folding_slip.patch``). W/L holds, the fitted flicker at 1 Hz rises about eightfold, and the model bench at ff_hot gives about 69.5 dB against about 83 dB without it (``signoff sim`` of the model bench on a patched copy).
+     - fault ``folding_slip`` on the project row ``sndr_l_ff_hot`` (at least 76 dB, ff_hot)
      - CI would take 45 to 50 minutes: 27 whole-modulator transients, faults started only after every other check, and the core's configuration run after the main one.
      - serious
      - No planted fault reruns a whole-modulator row at every corner, the two configurations run side by side, and the crossings run outside CI with rows that take an existing corner.
      - CI wall time in the README
+   * - 19
+     - A decimator bench that reads a bitstream written by the model bench in the same run fails by chance. Benches share no results, both start side by side in an emptied folder, and a fault's copy keeps no run output, so the comb fault would crash instead of failing.
+     - serious
+     - The model's bitstreams at both ratios are committed under ``tests/cases/`` with the make target that wrote them (``make bits``), and the decimator bench reads only those.
+     - bench ``decimator`` and fault ``comb_delay``
+   * - 20
+     - The decimator never ran with the transistors, while the specification asks for the whole circuit, with the logic that acts during the run, to do its job in ngspice at every corner.
+     - serious
+     - Every whole-modulator transient holds a ``d_cosim`` (Icarus) instance of gwasd2_sinc3 on ``bit``, held by ``rst``, behind bridges with 1 ns delays. The measurement compares every word that it puts out, valid or not, with the numpy reference run on that transient's own bits, and needs at least one word in the run (one in mode L, two in mode H).
+     - project row ``decimator_word_errors`` (0, density runs, every corner) and ``tests/test_modulator_cosim.py``

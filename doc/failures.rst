@@ -30,6 +30,12 @@ First-integrator common mode 110 mV low in phase 1 at ff_hot with mismatch
 KLU solver changed decisions
    ``.options klu`` beside ``method=gear`` ran the schematic modulator (+0.2 V, mode H, 256 cycles, six runs at once) in 218 to 224 s against 265 to 268 s with the default solver. The bitstreams agreed at tt, but 20 of 256 decisions differed at ss_cold and 14 at ff_hot, and settle_cycles at tt and headroom at ff_hot moved. A small solver difference is enough to move the loop onto another, equally valid, pattern at a DC input, so the figures would depend on the solver. The deck keeps the default solver.
 
+Decimator in the modulator deck never put out a word
+   The first ``d_cosim`` instance of gwasd2_sinc3 in a test deck held ``dout`` at 0 through four word periods, with no error in the log. ngspice's Icarus shim advances Icarus in whole time units, and a design compiled without a time scale runs in units of 1 s, so Icarus never moved. The RTL now carries ```timescale 1ns / 1ps``, and the first word appeared 3.4 ns after its clock edge.
+
+Modulator transient 60 % slower with the decimator in the deck
+   With the ``d_cosim`` instance added, one 256-cycle transient at tt ran more than 10 minutes of CPU where it had taken about 6.5. ngspice drops the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit once a deck holds an XSPICE device, which forces far shorter steps in the analog part. The deck sets ``xtrtol=7`` in its control block, which keeps the tolerance that every earlier run used, and the run took about 7 minutes at tt with three other simulations on the machine, with a density error of 0 at +0.2 V in both modes and no decimator word in error.
+
 First OTA and bias
 ------------------
 

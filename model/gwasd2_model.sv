@@ -1,0 +1,214 @@
+// real-number model of the gwasd2 loop, one decision per cycle
+
+`define NORMAL(state) ($itor($dist_normal(state, 0, NORMAL_SCALE)) / NORMAL_SCALE)
+
+module gwasd2_model;
+
+  localparam real G1 = 0.4;
+  localparam real G2 = 0.4;
+  localparam real G3 = 0.4;
+  localparam real VREF = 0.4;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real PI = 3.141592653589793;
+  localparam integer POLES = 32;
+
+  // normal draws come as integers from $dist_normal, scaled back by this
+  localparam integer NORMAL_SCALE = 1000000;
+
+  integer cycles = 256;
+  integer seed = 1;
+  real sample_rate = 256e3;
+  real amplitude = 0.0;
+  real frequency = 0.0;
+  real dc = 0.0;
+
+  // OTA figures, differential volts; a gain of 0 stands for an ideal OTA
+  real gain1 = 0.0, gain2 = 0.0;
+  real tau1 = 0.0, tau2 = 0.0;
+  real slew1 = 0.0, slew2 = 0.0;
+  real high1 = 10.0, low1 = -10.0, high2 = 10.0, low2 = -10.0;
+
+  // input-referred noise: white and flicker densities (V^2/Hz, one-sided), wideband noise sampled
+  // each cycle (V rms), Cs1 and temperature
+  real white = 0.0;
+  real flicker = 0.0;
+  real slope = 1.0;
+  real sampled = 0.0;
+  real cs1 = 0.0;
+  real kelvin = 300.0;
+
+  real offset = 0.0;
+  real hysteresis = 0.0;
+
+  reg [8*1024-1:0] out_path;
+  integer out_file;
+
+  // loop state
+  real x1, x2, y, u;
+  real pole1, step_gain1, pole2, step_gain2;
+  real half_period;
+
+  // noise state
+  integer seed_white, seed_ktc, seed_flicker, seed_sampled;
+  real white_sigma, ktc_sigma;
+  integer pole_count;
+  real pole_a [0:POLES-1];
+  real pole_drive [0:POLES-1];
+  real pole_state [0:POLES-1];
+
+  function real magnitude(input real value);
+    magnitude = value < 0.0 ? -value : value;
+  endfunction
+
+  // step left after half a period of slewing then single-pole settling
+  function real settled(input real step, input real tau, input real slew, input real window);
+    real direction, linear_limit, slew_time;
+    direction = step < 0.0 ? -1.0 : 1.0;
+    if (slew <= 0.0 && tau <= 0.0)
+      settled = step;
+    else if (tau <= 0.0)
+      settled = magnitude(step) <= slew * window ? step : direction * slew * window;
+    else if (slew <= 0.0 || magnitude(step) <= slew * tau)
+      settled = step * (1.0 - $exp(-window / tau));
+    else begin
+      linear_limit = slew * tau;
+      slew_time = magnitude(step) / slew - tau;
+      if (slew_time >= window)
+        settled = direction * slew * window;
+      else
+        settled = step - direction * linear_limit * $exp(-(window - slew_time) / tau);
+    end
+  endfunction
+
+  function real clipped(input real value, input real low, input real high);
+    clipped = value > high ? high : (value < low ? low : value);
+  endfunction
+
+  // sc integrator with finite dc gain: pole and input gain for capacitor ratio ratio
+  function real leak_pole(input real gain, input real ratio);
+    leak_pole = gain <= 0.0 ? 1.0 : (1.0 + 1.0 / gain) / (1.0 + (1.0 + ratio) / gain);
+  endfunction
+
+  function real leak_gain(input real gain, input real ratio);
+    leak_gain = gain <= 0.0 ? ratio : ratio / (1.0 + (1.0 + ratio) / gain);
+  endfunction
+
+  // flicker noise as a sum of first-order lowpass sources, two a decade from 0.01 Hz to fs/20;
+  // source k carries variance c f_k^(1 - slope), which sums to flicker f^-slope
+  task setup_flicker;
+    real lowest, ratio, corner, scale;
+    integer k;
+    begin
+      lowest = 0.01;
+      ratio = $sqrt(10.0);
+      pole_count = 1 + $rtoi(2.0 * $log10(sample_rate / 20.0 / lowest));
+      if (pole_count > POLES) pole_count = POLES;
+      scale = flicker * $ln(ratio) * $sin(PI * slope / 2.0);
+      for (k = 0; k < POLES; k = k + 1) begin
+        pole_a[k] = 0.0;
+        pole_drive[k] = 0.0;
+        pole_state[k] = 0.0;
+      end
+      for (k = 0; k < pole_count; k = k + 1) begin
+        corner = lowest * $pow(ratio, k);
+        pole_a[k] = $exp(-2.0 * PI * corner / sample_rate);
+        pole_drive[k] = $sqrt(scale * $pow(corner, 1.0 - slope)) * $sqrt(1.0 - pole_a[k] * pole_a[k]);
+        // start each source at its stationary spread, since the slow ones outlast the record
+        pole_state[k] = $sqrt(scale * $pow(corner, 1.0 - slope)) * `NORMAL(seed_flicker);
+      end
+    end
+  endtask
+
+  function real input_noise();
+    real total;
+    integer k;
+    begin
+      total = white_sigma * `NORMAL(seed_white) + ktc_sigma * `NORMAL(seed_ktc)
+              + sampled * `NORMAL(seed_sampled);
+      if (flicker > 0.0)
+        for (k = 0; k < pole_count; k = k + 1) begin
+          pole_state[k] = pole_a[k] * pole_state[k] + pole_drive[k] * `NORMAL(seed_flicker);
+          total = total + pole_state[k];
+        end
+      input_noise = total;
+    end
+  endfunction
+
+  integer n;
+
+  initial begin
+    if (!$value$plusargs("out=%s", out_path)) begin
+      $display("gwasd2_model: +out=FILE is required");
+      $finish;
+    end
+    void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("fs=%f", sample_rate));
+    void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("frequency=%f", frequency));
+    void'($value$plusargs("dc=%f", dc));
+    void'($value$plusargs("gain1=%f", gain1));
+    void'($value$plusargs("gain2=%f", gain2));
+    void'($value$plusargs("tau1=%f", tau1));
+    void'($value$plusargs("tau2=%f", tau2));
+    void'($value$plusargs("slew1=%f", slew1));
+    void'($value$plusargs("slew2=%f", slew2));
+    void'($value$plusargs("high1=%f", high1));
+    void'($value$plusargs("low1=%f", low1));
+    void'($value$plusargs("high2=%f", high2));
+    void'($value$plusargs("low2=%f", low2));
+    void'($value$plusargs("white=%f", white));
+    void'($value$plusargs("flicker=%f", flicker));
+    void'($value$plusargs("slope=%f", slope));
+    void'($value$plusargs("sampled=%f", sampled));
+    void'($value$plusargs("cs1=%f", cs1));
+    void'($value$plusargs("kelvin=%f", kelvin));
+    void'($value$plusargs("offset=%f", offset));
+    void'($value$plusargs("hysteresis=%f", hysteresis));
+
+    out_file = $fopen(out_path, "w");
+    if (out_file == 0) begin
+      $display("gwasd2_model: cannot open %0s", out_path);
+      $finish;
+    end
+
+    // independent streams, each seeded from the run's seed
+    seed_white = seed * 4 + 1;
+    seed_ktc = seed * 4 + 2;
+    seed_flicker = seed * 4 + 3;
+    seed_sampled = seed * 4 + 4;
+    white_sigma = $sqrt(white * sample_rate / 2.0);
+    ktc_sigma = cs1 > 0.0 ? $sqrt(4.0 * BOLTZMANN * kelvin / cs1) : 0.0;
+    setup_flicker;
+
+    half_period = 0.5 / sample_rate;
+    pole1 = leak_pole(gain1, G1);
+    step_gain1 = leak_gain(gain1, G1);
+    pole2 = leak_pole(gain2, G2 * (1.0 + G3));
+    step_gain2 = leak_gain(gain2, G2);
+
+    // reset: both integrators empty, dac held at +1
+    x1 = 0.0;
+    x2 = 0.0;
+    y = 1.0;
+
+    for (n = 0; n < cycles; n = n + 1) begin
+      u = dc + amplitude * $sin(2.0 * PI * frequency * n / sample_rate) + input_noise();
+
+      // phase 1: x2[n+1] = x2[n] + G2 (x1[n+1] - G3 y[n] Vr), then y[n+1] = sign(x2[n+1])
+      x2 = x2 + settled(pole2 * x2 + step_gain2 * (x1 - G3 * y * VREF) - x2, tau2, slew2, half_period);
+      x2 = clipped(x2, low2, high2);
+      y = x2 - offset + 0.5 * hysteresis * y > 0.0 ? 1.0 : -1.0;
+      $fwrite(out_file, "%0d", y > 0.0 ? 1 : 0);
+      if (n % 64 == 63 || n == cycles - 1) $fwrite(out_file, "\n");
+
+      // phase 2: x1[n+1] = x1[n] + G1 (u[n] - y[n] Vr)
+      x1 = x1 + settled(pole1 * x1 + step_gain1 * (u - y * VREF) - x1, tau1, slew1, half_period);
+      x1 = clipped(x1, low1, high1);
+    end
+
+    $fclose(out_file);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,189 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import sndr
+from model import run
+
+FS_L = 256e3
+TONE_L = 409 * FS_L / sndr.RECORD_BITS
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def verilator(tmp_path_factory):
+    return run.build(str(tmp_path_factory.mktemp("verilator")), "verilator")
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    return run.build(str(tmp_path_factory.mktemp("icarus")), "icarus")
+
+
+def bits_of(runner, folder, mode="L", cycles=2048, seed=1, dc=0.0, amplitude_dbfs=None, frequency=0.0, **overrides):
+    path = str(folder / f"bits_{seed}.txt")
+    run.simulate(runner, path, mode, cycles, seed, dc=dc, amplitude_dbfs=amplitude_dbfs, frequency=frequency,
+                 header="test", overrides=overrides)
+    return sndr.read_bits(path)
+
+
+def settled(step, tau, slew, window):
+    direction = -1.0 if step < 0 else 1.0
+    if slew <= 0 and tau <= 0:
+        return step
+    if tau <= 0:
+        return step if abs(step) <= slew * window else direction * slew * window
+    if slew <= 0 or abs(step) <= slew * tau:
+        return step * (1 - math.exp(-window / tau))
+    slew_time = abs(step) / slew - tau
+    if slew_time >= window:
+        return direction * slew * window
+    return step - direction * slew * tau * math.exp(-(window - slew_time) / tau)
+
+
+def reference(cycles, dc=0.0, amplitude=0.0, frequency=0.0, fs=FS_L, gain1=0.0, gain2=0.0, tau1=0.0, tau2=0.0,
+              slew1=0.0, slew2=0.0, high1=10.0, low1=-10.0, high2=10.0, low2=-10.0, offset=0.0, hysteresis=0.0):
+    """The loop's difference equations with the deterministic block figures, in the model's order."""
+
+    def pole(gain, ratio):
+        return 1.0 if gain <= 0 else (1 + 1 / gain) / (1 + (1 + ratio) / gain)
+
+    def step_gain(gain, ratio):
+        return ratio if gain <= 0 else ratio / (1 + (1 + ratio) / gain)
+
+    g1 = g2 = g3 = vref = 0.4
+    pole1, gain1_step = pole(gain1, g1), step_gain(gain1, g1)
+    pole2, gain2_step = pole(gain2, g2 * (1 + g3)), step_gain(gain2, g2)
+    half = 0.5 / fs
+    x1 = x2 = 0.0
+    y = 1.0
+    bits = []
+    for n in range(cycles):
+        u = dc + amplitude * math.sin(2 * math.pi * frequency * n / fs)
+        x2 += settled(pole2 * x2 + gain2_step * (x1 - g3 * y * vref) - x2, tau2, slew2, half)
+        x2 = min(max(x2, low2), high2)
+        y = 1.0 if x2 - offset + 0.5 * hysteresis * y > 0 else -1.0
+        bits.append(1 if y > 0 else 0)
+        x1 += settled(pole1 * x1 + gain1_step * (u - y * vref) - x1, tau1, slew1, half)
+        x1 = min(max(x1, low1), high1)
+    return np.array(bits)
+
+
+def test_ideal_loop_follows_the_difference_equations(verilator, tmp_path):
+    bits = bits_of(verilator, tmp_path, cycles=4096, amplitude_dbfs=-3, frequency=1000.0)
+    expected = reference(4096, amplitude=0.4 * 10 ** (-3 / 20), frequency=1000.0)
+    assert np.array_equal(bits, expected)
+
+
+NONIDEAL = dict(gain1=40.0, gain2=25.0, tau1=0.4 / FS_L, tau2=0.3 / FS_L, slew1=0.25 * FS_L, slew2=0.3 * FS_L,
+                high1=0.3, low1=-0.25, high2=0.35, low2=-0.3, offset=0.02, hysteresis=0.015)
+
+
+def test_block_figures_follow_the_reference(verilator, tmp_path):
+    bits = bits_of(verilator, tmp_path, cycles=4096, dc=0.05, amplitude_dbfs=-2, frequency=1000.0, **NONIDEAL)
+    expected = reference(4096, dc=0.05, amplitude=0.4 * 10 ** (-2 / 20), frequency=1000.0, **NONIDEAL)
+    ideal = reference(4096, dc=0.05, amplitude=0.4 * 10 ** (-2 / 20), frequency=1000.0)
+    assert np.array_equal(bits, expected)
+    assert np.count_nonzero(expected != ideal) > 100
+
+
+def test_settling_cases():
+    assert settled(0.1, 1.0, 1.0, 1.0) == pytest.approx(0.1 * (1 - math.exp(-1)))
+    assert settled(3.0, 1.0, 1.0, 1.0) == pytest.approx(1.0)
+    assert settled(2.0, 1.0, 1.0, 3.0) == pytest.approx(2.0 - math.exp(-2.0))
+    assert settled(-2.0, 1.0, 1.0, 3.0) == pytest.approx(-2.0 + math.exp(-2.0))
+
+
+@pytest.mark.parametrize("dc, density", [(-0.2, 0.25), (0.0, 0.5), (0.2, 0.75)])
+def test_dc_density(verilator, tmp_path, dc, density):
+    bits = bits_of(verilator, tmp_path, cycles=256, dc=dc)
+    assert abs(bits[32:].mean() - density) <= 1 / 224
+
+
+def counted_bins(mode):
+    sample_rate, band_hz = sndr.MODES[mode]
+    bin_hz = sample_rate / sndr.RECORD_BITS
+    lower = sndr.LOBE_BINS + 1
+    upper = int(math.floor(band_hz / bin_hz))
+    tone = 409
+    bins = np.array([k for k in range(lower, upper + 1) if abs(k - tone) > sndr.LOBE_BINS])
+    return bins * bin_hz, bin_hz
+
+
+def expected_snr(amplitude_dbfs, noise_power):
+    amplitude = 0.4 * 10 ** (amplitude_dbfs / 20)
+    return 10 * math.log10(amplitude**2 / 2 / noise_power)
+
+
+def measured(runner, folder, mode="L", seed=1, **overrides):
+    sample_rate, _ = sndr.MODES[mode]
+    bits = bits_of(runner, folder, mode=mode, cycles=sndr.RECORD_BITS, seed=seed, amplitude_dbfs=-6,
+                   frequency=409 * sample_rate / sndr.RECORD_BITS, **overrides)
+    return sndr.sndr_of_bits(bits, mode)[0]
+
+
+def test_white_noise_level(verilator, tmp_path):
+    frequencies, bin_hz = counted_bins("L")
+    white = 1e-6**2
+    value = measured(verilator, tmp_path, white=white)
+    assert value == pytest.approx(expected_snr(-6, white * len(frequencies) * bin_hz), abs=0.5)
+    doubled = measured(verilator, tmp_path, white=2 * white)
+    assert value - doubled == pytest.approx(3.0, abs=0.5)
+
+
+def test_ktc_level(verilator, tmp_path):
+    frequencies, bin_hz = counted_bins("H")
+    cs1, kelvin = 20e-15, 300.0
+    density = 4 * BOLTZMANN * kelvin / cs1 / (sndr.MODES["H"][0] / 2)
+    value = measured(verilator, tmp_path, mode="H", cs1=cs1, kelvin=kelvin)
+    assert value == pytest.approx(expected_snr(-6, density * len(frequencies) * bin_hz), abs=0.5)
+
+
+def test_sampled_noise_level(verilator, tmp_path):
+    frequencies, bin_hz = counted_bins("L")
+    sampled = 200e-6
+    density = sampled**2 / (sndr.MODES["L"][0] / 2)
+    value = measured(verilator, tmp_path, sampled=sampled)
+    assert value == pytest.approx(expected_snr(-6, density * len(frequencies) * bin_hz), abs=0.5)
+
+
+@pytest.mark.parametrize("slope", [0.85, 1.1])
+def test_flicker_level(verilator, tmp_path, slope):
+    frequencies, bin_hz = counted_bins("L")
+    flicker = 5e-6**2
+    power = float(np.sum(flicker * frequencies**-slope) * bin_hz)
+    value = measured(verilator, tmp_path, flicker=flicker, slope=slope)
+    assert value == pytest.approx(expected_snr(-6, power), abs=0.5)
+
+
+def test_seeds(verilator, tmp_path):
+    first = bits_of(verilator, tmp_path, seed=1, dc=0.1, white=1e-10)
+    again = bits_of(verilator, tmp_path, seed=1, dc=0.1, white=1e-10)
+    other = bits_of(verilator, tmp_path, seed=2, dc=0.1, white=1e-10)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_icarus_and_verilator_agree(verilator, icarus, tmp_path):
+    noisy = dict(white=1e-12, flicker=1e-11, slope=0.9, sampled=1e-4, cs1=1e-12, kelvin=300.0, **NONIDEAL)
+    (tmp_path / "verilator").mkdir()
+    (tmp_path / "icarus").mkdir()
+    fast = bits_of(verilator, tmp_path / "verilator", amplitude_dbfs=-3, frequency=1000.0, **noisy)
+    slow = bits_of(icarus, tmp_path / "icarus", amplitude_dbfs=-3, frequency=1000.0, **noisy)
+    assert np.array_equal(fast, slow)
+
+
+def test_driver_format(tmp_path):
+    out = tmp_path / "bits.txt"
+    assert run.main(["--mode", "L", "--dc", "0.2", "--cycles", "256", "--out", str(out),
+                     "--build", str(tmp_path / "build")]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("# ")
+    assert len(lines) == 5
+    assert all(len(line) == 64 and set(line) <= {"0", "1"} for line in lines[1:])
+
+
+def test_driver_refuses_a_missing_parameter_file(tmp_path):
+    assert run.main(["--params", str(tmp_path / "none.json"), "--mode", "L", "--dc", "0", "--cycles", "16",
+                     "--out", str(tmp_path / "bits.txt"), "--build", str(tmp_path / "build")]) == 1
