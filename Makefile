@@ -5,7 +5,7 @@ VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
-.PHONY: all setup build layout rtl wiring crossings flow run test signoff lock clean decimator model bits
+.PHONY: all setup build layout rtl wiring crossings flow run test signoff lock clean decimator model bits results plots
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -33,6 +33,13 @@ wiring: layout
 
 doc/core_layout.png: layout
 	$(PYTHON_EXE) doc/render_core.py build/layout/gwasd2_integrator1.gds $@
+
+# the run is named by hand, as in make results COMMIT=15ae4b1 DATE=2026-12-23 WALL="31 min 6 s"
+results:
+	$(PYTHON) doc/results.py --commit "$(COMMIT)" --date "$(DATE)" --wall "$(WALL)"
+
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/gwasd2
 
 crossings: build
 	$(PYTHON) crossings/crossings.py

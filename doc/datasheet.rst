@@ -1,9 +1,33 @@
 gwasd2 datasheet
 ================
 
-gwasd2 is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator on SKY130 for ECG and EMG signals. It follows the patch's instrumentation amplifier, and a sinc3 decimator (not built yet) turns its bitstream into words. The loop is the generic second-order topology with G1 = G2 = G3 = 0.4, a non-delaying first integrator and a delaying second integrator with its own feedback capacitor C_I3. The ones density is 0.5 + vin / 0.8 for a differential input vin, so full scale is 0.4 V differential about VCM.
+gwasd2 is the biopotential ADC of a wearable ECG and EMG patch on SKY130. It follows the patch's instrumentation amplifier and is made of a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator and a sinc3 decimator, which turns the modulator's bitstream into signed 26-bit words at 1 kHz (mode L) or 8 kHz (mode H).
 
-Every figure below comes from the clean-clone CI run of commit 6992165 (``signoff run signoff/gwasd2.toml``). The first integrator and OTA1 are simulated from their Magic extraction (capacitance only) in every bench that holds them, and the other blocks from their transistor schematics with estimated wire loads. None comes from the model. Noise figures are estimates, because ngspice has no periodic noise analysis.
+The loop is the generic second-order topology with G1 = G2 = G3 = 0.4. The first integrator is non-delaying and the second is delaying, with its own feedback capacitor C_I3 setting G3. Both DAC paths subtract, so C_I3 is cross-coupled. Full scale is 0.4 V differential about VCM = 0.9 V, and the ones density is 0.5 + vin / 0.8 for a differential DC input vin. The comparator decides at the fall of phase 1, and its bit sets both DACs for phase 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - ``gwasd2_integrator1``
+     - OTA1, unit switches, Cs1 = 4 and CI1 = 10 units of 0.25 pF per side, reset switches (drawn)
+   * - ``gwasd2_ota1``
+     - folded cascode, lvt PMOS pair of W = 240 um, L = 1 um, NMOS folding sources of W = 8 um, L = 6 um in three fingers, Castello SC CMFB whose reference is a replica folding source under a copy of the cascode (drawn)
+   * - ``gwasd2_integrator2``
+     - OTA2, C_I2 : C_I3 : C_F2 = 10 : 4 : 25 units of 40 fF per side, C_I3 cross-coupled, 0.4 pF hold capacitor on each output
+   * - ``gwasd2_ota2``
+     - OTA1's topology at about a quarter of its current
+   * - ``gwasd2_comparator``
+     - StrongARM with an lvt NMOS pair of W = 12 um, L = 0.35 um, buffered into a NAND SR latch, DAC gating with p2d
+   * - ``gwasd2_clock``
+     - non-overlapping two-phase generator with delayed phases and complements
+   * - ``gwasd2_bias``
+     - NMOS mirrors of ``ibias`` for both OTAs, with a 3x branch switched by ``mode``
+   * - ``gwasd2_switch``
+     - lvt transmission gate, NMOS W = 1 um, PMOS W = 4 um
+   * - ``gwasd2_sinc3``
+     - Hogenauer sinc3 decimator in SystemVerilog, three 26-bit wrapping integrators at fs, a counter and three combs at fs / R
 
 Pins
 ----
@@ -31,16 +55,19 @@ Pins
      - 5 uA sunk into a diode-connected NMOS
    * - ``clk``
      - input
-     - 50 % clock, phase 1 while high; 256 kHz in mode L, 1.024 MHz in mode H
+     - 50 % clock at fs, phase 1 while high
    * - ``mode``
      - input
-     - 0 for mode L (OTA bias 1x), 1 for mode H (3x), CMOS level on ``vdd``
+     - 0 for mode L, 1 for mode H, CMOS level on ``vdd``
    * - ``rst``
      - input
-     - active high; shorts both integrating capacitors and holds the DAC at y = +1
+     - active high, shorts both integrating capacitors, holds the DAC at y = +1 and holds the decimator in reset
    * - ``bit``
      - output
      - the comparator's decision, valid from just after the fall of phase 1 to the next one
+   * - ``dout[25:0]``, ``valid``
+     - output
+     - the decimator's words, see below
 
 Operating modes
 ---------------
@@ -49,114 +76,204 @@ Operating modes
    :header-rows: 1
 
    * - Mode
+     - ``mode``
      - fs
      - OSR
      - Band
      - OTA bias
+     - Word rate
    * - L
+     - 0
      - 256 kHz
      - 256
      - 0.5 to 500 Hz
      - 1x
+     - 1 kHz
    * - H
+     - 1
      - 1.024 MHz
      - 128
      - 0.5 Hz to 4 kHz
      - 3x
+     - 8 kHz
 
-Characteristics
----------------
-
-Typical values are at tt (1.8 V, 27 C). Worst values are over tt, ss_cold (1.71 V, -20 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Worst
-     - Limit
-   * - ones-density error at -0.3 to +0.3 V
-     - 0 to 0.0045
-     - 0.0045
-     - 0.02
-   * - integrator headroom to the rails
-     - 0.67 to 0.78 V
-     - 0.635 V
-     - at least 0.2 V
-   * - start-up from adverse CMFB charge
-     - 6 to 9 cycles
-     - 10 cycles
-     - 32 cycles
-   * - analog power, mode L / mode H
-     - 61.8 / 172.5 uW
-     - typical only
-     - 160 / 500 uW
-   * - input noise estimate, mode L
-     - 14.3 uV
-     - 15.4 uV
-     - 20 uV
-   * - input noise estimate, mode H
-     - 17.2 uV
-     - 18.9 uV
-     - 30 uV
-   * - first-integrator offset, 20 seeds
-     - 0.83 mV standard deviation of the magnitude
-     - 3.02 mV
-     - 6 mV
-   * - OTA1 DC gain, mode L / H
-     - 68.2 / 70.5 dB
-     - 67.5 dB
-     - at least 60 dB
-   * - OTA1 phase margin, mode L / H
-     - 76.5 / 74.9 deg
-     - 74.3 deg
-     - at least 60 deg
-   * - OTA1 unity-gain frequency in phase 2, mode L / H
-     - 3.9 / 11.3 MHz
-     -
-     -
-
-The mode-L noise estimate at tt is made of 10.1 uV in-band OTA noise, 8.0 uV kT/C and 6.3 uV sampled wideband noise of the summing nodes, in the same run. The in-band OTA term alone keeps the stretch goal of 10 uV out of reach without chopping.
-
-Waveforms
+Decimator
 ---------
 
-.. image:: modulator_states.png
-
-The integrator outputs and the bitstream over cycles 33 to 80 at ff_hot, mode L, -0.2 V, from that point of the modulator bench in the same CI run. The pattern is mostly 0001, for a density of 0.25 over cycles 33 to 256. The short spikes at each phase edge are the comparator's kickback and the charge dump into the second integrator. ``doc/plots.py`` writes the figure from a run folder of the modulator bench.
-
-Blocks
-------
+``gwasd2_sinc3`` runs on ``clk`` and takes ``bit`` on each rising edge, half a period after the comparator's decision. A bit of 1 counts +1 and a bit of 0 counts -1. The integrators wrap, and the combs recover every word exactly once their pipeline is full. Mode H words are shifted left by 3, so full scale is 2^24 in both modes and a word is vin / 0.4 x 2^24 for a DC input.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Contents
-   * - ``gwasd2_integrator1``
-     - OTA1, unit switches, Cs1 = 4 and CI1 = 10 units of 0.25 pF per side, reset switches
-   * - ``gwasd2_ota1``
-     - folded cascode, lvt PMOS pair of W = 240 um, L = 1 um, NMOS folding sources of W = 8 um, L = 6 um in three fingers, Castello SC CMFB whose reference is a replica folding source under a copy of the cascode
-   * - ``gwasd2_integrator2``
-     - OTA2, C_I2 : C_I3 : C_F2 = 10 : 4 : 25 units of 40 fF per side, C_I3 cross-coupled, 0.4 pF hold capacitor on each output
-   * - ``gwasd2_ota2``
-     - OTA1's topology at about a quarter of its current
-   * - ``gwasd2_comparator``
-     - StrongARM with an lvt NMOS pair of W = 12 um, L = 0.35 um, buffered into a NAND SR latch, DAC gating with p2d
-   * - ``gwasd2_clock``
-     - non-overlapping two-phase generator with delayed phases and complements
-   * - ``gwasd2_bias``
-     - NMOS mirrors of ``ibias`` for both OTAs, with a 3x branch switched by ``mode``
-   * - ``gwasd2_switch``
-     - lvt transmission gate, NMOS W = 1 um, PMOS W = 4 um
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - input
+     - 1
+     - the modulator's clock at fs, rising edge
+   * - ``rst``
+     - input
+     - 1
+     - synchronous, active high, clears the integrators, the combs, the counter and ``dout``
+   * - ``mode``
+     - input
+     - 1
+     - R = 256 for 0, R = 128 for 1
+   * - ``bit_in``
+     - input
+     - 1
+     - the modulator's ``bit``
+   * - ``dout``
+     - output
+     - 26, signed
+     - the newest word, held between words
+   * - ``valid``
+     - output
+     - 1
+     - high for one clock with each new word
 
-Layout
-------
+.. list-table::
+   :header-rows: 1
 
-The first integrator is drawn in Magic from the kit's device generators by ``layout/gwasd2.tcl`` and checked in ``signoff/gwasd2_integrator1.toml`` (DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance extraction). Its bounding box is 196.4 x 249.5 um (48,999 um2), of which OTA1 takes 116.4 x 54.6 um (6,360 um2).
+   * - Item
+     - Mode L
+     - Mode H
+   * - decimation ratio R
+     - 256
+     - 128
+   * - word rate
+     - 1 kHz
+     - 8 kHz
+   * - full scale
+     - +-2^24 (all ones gives +2^24 exactly)
+     - +-2^24
+   * - first valid word after reset
+     - 4R = 1,024 clocks after the last clock with ``rst`` high
+     - 4R = 512 clocks
+   * - after a change of ``mode``
+     - the count restarts, the next three words are not valid, the integrators run on
+     - the same
+   * - group delay
+     - 1.5 words (each word weighs the last 3R bits)
+     - 1.5 words
 
-.. image:: core_layout.png
+``dout`` and ``valid`` change on the rising edge of ``clk`` and are taken by the next rising edge. The flow times the decimator at 976 ns, which is mode H's clock, with a 5 % derate at ss_n40C_1v60 and ff_n40C_1v95. Its slacks are in the results below.
 
-The 8 Cs1 and 20 CI1 units form one 4 x 7 array with a point-symmetric pattern, so every group's centroid is the array's centre, inside a ring of 26 dummy units tied to vss. The top plates are tapped from metal 4 tabs up to metal 5 tracks, six for each summing node, which run down to OTA1's inputs. OTA1 sits below the array, turned so that its inputs and outputs face it. Its input pair is one row of (ABBA) x 6 two-finger units with a dummy at each end, in its own n-well tied to the tail. The PMOS mirror units, the folding sources with their replica, and both cascode groups are interleaved rows with dummies at the ends, inside guard rings. ``doc/render_core.py`` renders the picture from the GDS (``make doc/core_layout.png``).
+Area
+----
 
+The first integrator and OTA1 are drawn in Magic from the kit's device generators by ``layout/gwasd2.tcl``. The core's bounding box is 196.4 x 249.5 um (|core_area|), of which OTA1 takes 116.4 x 54.6 um (|ota1_area|). The decimator from the stock OpenROAD flow for sky130_fd_sc_hd has a cell area of |decimator_area|.
+
+.. figure:: core_layout.png
+
+   The drawn first integrator, rendered from the GDS of ``make layout`` by ``doc/render_core.py`` (``make doc/core_layout.png``).
+
+The 8 Cs1 and 20 CI1 units form one 4 x 7 array with a point-symmetric pattern, so every group's centroid is the array's centre, inside a ring of 26 dummy units tied to vss. The top plates are tapped from metal 4 tabs up to metal 5 tracks, six for each summing node, which run down to OTA1's inputs. OTA1 sits below the array, turned so that its inputs and outputs face it. Its input pair is one row of (ABBA) x 6 two-finger units with a dummy at each end, in its own n-well tied to the tail. The PMOS mirror units, the folding sources with their replica, and both cascode groups are interleaved rows with dummies at the ends, inside guard rings.
+
+Power
+-----
+
+The measured analog power at tt, from every supply and reference, is |power_l| in mode L and |power_h| in mode H (rows ``power_l`` and ``power_h``). No bench measures the blocks' currents one by one. The budget below is the design's estimate by block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget, mode L
+     - Budget, mode H
+   * - OTA1 and its bias branch
+     - 25 uA
+     - 75 uA
+   * - OTA2
+     - 7 uA
+     - 21 uA
+   * - bias block and ``ibias``
+     - 10 uA
+     - 20 uA
+   * - clock, switches, comparator, references
+     - 2 uA
+     - 6 uA
+   * - total at 1.8 V
+     - 79 uW
+     - 220 uW
+
+The decimator's power is neither bounded by a row nor estimated.
+
+Results
+-------
+
+Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high) and ff_hot (1.89 V, 85 C, passives low).
+
+.. include:: results.rst
+   :end-before: .. open items
+
+The table gives the worst figure of each row. Typical figures at tt that it does not give come from the clean-clone CI run of commit 6992165, with the first integrator and OTA1 extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Mode L
+     - Mode H
+   * - OTA1 DC gain with its load
+     - 68.2 dB
+     - 70.5 dB
+   * - OTA1 phase margin, least of phase 1 and 2
+     - 76.5 deg
+     - 74.9 deg
+   * - OTA1 unity-gain frequency in phase 2
+     - 3.9 MHz
+     - 11.3 MHz
+   * - input noise estimate
+     - 14.3 uV
+     - 17.2 uV
+   * - first-integrator offset, standard deviation of the magnitude over 20 seeds
+     - 0.83 mV
+     -
+
+In that run the mode-L noise estimate at tt is made of 10.1 uV in-band OTA noise, 8.0 uV kT/C and 6.3 uV sampled wideband noise of the summing nodes. The in-band OTA term alone keeps the stretch goal of 10 uV out of reach without chopping.
+
+Plots
+-----
+
+The plots below are written by ``doc/plots.py`` (``make plots``) from the build folder of the run of the results table.
+
+.. figure:: model_spectrum.png
+
+   Model output spectrum at the peak of the amplitude sweep, mode L and mode H, at tt, CI run of |run|. The model takes its parameters from block simulations at tt with OTA1 extracted. Window and scaling are those of the SNDR measurement (4-term Blackman-Harris over 2^20 bits, 0 dBFS for a full-scale sine), and the shaded band is the band that it counts.
+
+.. figure:: model_sndr_sweep.png
+
+   Model SNDR against input amplitude at tt, both modes, CI run of |run|, from the same sweep and the same model parameters.
+
+.. figure:: ota1_loop_gain.png
+
+   OTA1's loop gain with its switched-capacitor load in phase 1 and phase 2, both bias settings, at tt, CI run of |run|. It comes from the model bench's block deck, which simulates OTA1's extraction inside the first integrator's network. The phase margin is 180 deg plus the phase at the 0 dB crossing.
+
+.. figure:: ota1_noise.png
+
+   Input-referred noise density of OTA1 with its phase-2 load at tt, CI run of |run|, from ``.noise`` in the model bench's noise deck (OTA1 extracted). The dotted lines mark the band edges. The density leaves out kT/C and the sampled wideband noise, which the noise rows add.
+
+.. figure:: transfer.png
+
+   Ones density of the whole modulator on transistors against the differential DC input at tt, both modes, CI run of |run|, over cycles 33 to 256 of each modulator run, with the first integrator and OTA1 extracted. The line is 0.5 + vin / 0.8, and the lower panel shows the error against the specification's 0.02.
+
+.. figure:: modulator_states.png
+
+   Integrator outputs and bitstream over cycles 33 to 80 at ff_hot, mode L, -0.2 V, CI run of |run|, on transistors with the first integrator and OTA1 extracted. The short spikes at each phase edge are the comparator's kickback and the charge dump into the second integrator.
+
+Limitations
+-----------
+
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise rows add the ``.noise`` of OTA1 over the band, kT/C of the sampling capacitors and the sampled wideband noise of the summing nodes.
+
+Only the first integrator and OTA1 are drawn, and their extraction holds capacitance only. OTA2, the second integrator, the comparator, the clock generator and the bias block are simulated from their schematics with estimated wire loads. The decimator's GDS comes from the stock flow, but there is no chip-level layout that places it beside the modulator.
+
+The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model's agreement with the transistors is checked on the ones density at -0.2, 0 and +0.2 V in mode L (row ``model_match``).
+
+Every item that is open in ``signoff/pending`` is listed below with its best figure in the run of the results table.
+
+.. include:: results.rst
+   :start-after: .. open items

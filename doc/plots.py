@@ -1,9 +1,13 @@
-"""Writes the datasheet's PNG plots from a finished signoff run of the modulator bench.
+"""Writes the datasheet's PNG plots from the build folder of a signoff run.
 
-    python3 doc/plots.py build/signoff/gwasd2/spec/modulator/tt_mode_0.0_vin_0.2
+    python3 doc/plots.py build/signoff/gwasd2 [PLOT ...]
 """
 
+import argparse
+import csv
+import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -13,13 +17,183 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import modulator  # noqa: E402
+from measure import modulator, sndr  # noqa: E402
 
+DOC = os.path.dirname(os.path.abspath(__file__))
 CYCLES_SHOWN = 48
+SIZE = (700 / 90, 400 / 90)
+DPI = 90
+CORNER = "tt"
+MODES = ("L", "H")
+STATES_RUN = "ff_hot_mode_0.0_vin_-0.2"
+RUN_FOLDER = re.compile(r"^tt_mode_(?P<mode>[-\d.]+)_vin_(?P<vin>[-\d.]+)$")
+DENSITY_LINE = re.compile(r"^density = (\S+)$", re.MULTILINE)
+DENSITY_LIMIT = 0.02
 
 
-def integrator_plot(folder, target):
-    columns = modulator.read_columns(os.path.join(folder, "modulator.dat"))
+class PlotError(Exception):
+    pass
+
+
+def need(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"missing {path}")
+    return path
+
+
+def table(path, columns):
+    """Numeric columns of an ngspice wrdata file with a header line."""
+    try:
+        data = np.loadtxt(need(path), skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.shape[1] != columns or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: expected at least two rows of {columns} finite numbers")
+    return data
+
+
+def model_folder(signoff):
+    return os.path.join(signoff, "spec", "model", CORNER)
+
+
+def save(figure, folder, name):
+    figure.tight_layout()
+    target = os.path.join(folder, name)
+    figure.savefig(target, dpi=DPI)
+    plt.close(figure)
+    return target
+
+
+# model
+
+def spectrum_plot(signoff, out):
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, mode in zip(axes, MODES):
+        path = need(os.path.join(model_folder(signoff), f"bits_mode_{mode.lower()}.txt"))
+        bits = sndr.read_bits(path)
+        value, lower_hz, tone_hz = sndr.sndr_of_bits(bits, mode)
+        sample_rate, band_hz = sndr.MODES[mode]
+
+        # 0 dBFS is a full-scale sine, whose peak bin is half the window's sum
+        window = sndr.blackman_harris(len(bits))
+        spectrum = np.abs(np.fft.rfft((2.0 * bits - 1.0) * window)) / (window.sum() / 2)
+        frequency = np.arange(len(spectrum)) * sample_rate / len(bits)
+        shown = slice(1, None)
+        axis.semilogx(frequency[shown], 20 * np.log10(np.maximum(spectrum[shown], 1e-12)), linewidth=0.4)
+        axis.axvspan(lower_hz, band_hz, color="tab:green", alpha=0.12, label="counted band")
+        axis.set_title(f"mode {mode}, tone {tone_hz:.1f} Hz, SNDR {value:.1f} dB", fontsize=9)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylim(-180, 10)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dBFS, Blackman-Harris window")
+    axes[0].legend(loc="lower right", fontsize=8)
+    return save(figure, out, "model_spectrum.png")
+
+
+def read_sweep(path):
+    try:
+        with open(need(path)) as handle:
+            rows = list(csv.DictReader(handle))
+        points = [(float(row["amplitude_dbfs"]), float(row["sndr_db"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"{path}: unreadable sweep ({error})") from None
+    if len(points) < 2:
+        raise PlotError(f"{path}: fewer than two points")
+    return np.array(points)
+
+
+def sweep_plot(signoff, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for mode in MODES:
+        points = read_sweep(os.path.join(model_folder(signoff), f"sweep_mode_{mode.lower()}.csv"))
+        best = points[np.argmax(points[:, 1])]
+        axis.plot(points[:, 0], points[:, 1], marker="o", markersize=3,
+                  label=f"mode {mode}, peak {best[1]:.1f} dB at {best[0]:g} dBFS")
+    axis.set_xlabel("input amplitude (dBFS, 0 dBFS = 0.4 V peak differential)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper left", fontsize=8)
+    return save(figure, out, "model_sndr_sweep.png")
+
+
+def loop_gain_plot(signoff, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for mode, colour in zip(MODES, ("tab:blue", "tab:orange")):
+        data = table(os.path.join(model_folder(signoff), "blocks", f"ota1_mode_{mode.lower()}", "loop_gain.dat"), 5)
+        frequency = data[:, 0]
+        for column, style, label in ((1, "-", "phase 2"), (3, "--", "phase 1")):
+            # the loop gain starts near 0 deg; take out any whole turn that cph added
+            degrees = data[:, column + 1] - 360 * np.floor((data[0, column + 1] + 180) / 360)
+            magnitude.semilogx(frequency, data[:, column], style, color=colour, label=f"mode {mode}, {label}")
+            phase.semilogx(frequency, degrees, style, color=colour)
+    magnitude.axhline(0, color="grey", linewidth=0.6)
+    phase.axhline(-180, color="grey", linewidth=0.6)
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.legend(loc="lower left", fontsize=7, ncol=2)
+    for axis in (magnitude, phase):
+        axis.grid(alpha=0.3)
+    return save(figure, out, "ota1_loop_gain.png")
+
+
+def noise_plot(signoff, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for mode in MODES:
+        data = table(os.path.join(model_folder(signoff), "blocks", f"noise_mode_{mode.lower()}", "noise.dat"), 2)
+        _, band_hz = sndr.MODES[mode]
+        line, = axis.loglog(data[:, 0], data[:, 1] * 1e9, label=f"mode {mode}")
+        axis.axvline(band_hz, color=line.get_color(), linestyle=":", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="upper right", fontsize=8)
+    return save(figure, out, "ota1_noise.png")
+
+
+# transistors
+
+def transfer_points(signoff):
+    points = {}
+    for folder in sorted(glob.glob(os.path.join(signoff, "spec", "modulator", "tt_mode_*_vin_*"))):
+        match = RUN_FOLDER.match(os.path.basename(folder))
+        if not match:
+            continue
+        with open(need(os.path.join(folder, "post.log"))) as handle:
+            found = DENSITY_LINE.findall(handle.read())
+        if len(found) != 1:
+            raise PlotError(f"{folder}/post.log: expected one density line, found {len(found)}")
+        mode = MODES[round(float(match["mode"]))]
+        points.setdefault(mode, []).append((float(match["vin"]), float(found[0])))
+    missing = [mode for mode in MODES if len(points.get(mode, [])) < 2]
+    if missing:
+        raise PlotError(f"fewer than two modulator runs at tt in mode {', '.join(missing)} under {signoff}")
+    return {mode: np.array(sorted(pairs)) for mode, pairs in points.items()}
+
+
+def transfer_plot(signoff, out):
+    points = transfer_points(signoff)
+    figure, (density, error) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[2, 1])
+    line = np.linspace(-0.4, 0.4, 2)
+    density.plot(line, 0.5 + line / 0.8, color="grey", linewidth=0.8, label="0.5 + vin / 0.8")
+    for mode, marker in zip(MODES, ("o", "s")):
+        vin, ones = points[mode][:, 0], points[mode][:, 1]
+        density.plot(vin, ones, marker, markersize=5, fillstyle="none", label=f"mode {mode}")
+        error.plot(vin, ones - (0.5 + vin / 0.8), marker, markersize=5, fillstyle="none")
+    for bound in (-DENSITY_LIMIT, DENSITY_LIMIT):
+        error.axhline(bound, color="tab:red", linewidth=0.8, linestyle="--")
+    density.set_ylabel("ones density")
+    error.set_ylabel("error")
+    error.set_xlabel("differential input vin (V)")
+    density.legend(loc="upper left", fontsize=8)
+    for axis in (density, error):
+        axis.grid(alpha=0.3)
+    return save(figure, out, "transfer.png")
+
+
+def integrator_plot(signoff, out):
+    folder = os.path.join(signoff, "spec", "modulator", STATES_RUN)
+    columns = modulator.read_columns(need(os.path.join(folder, "modulator.dat")))
     starts, period = modulator.cycle_starts(columns)
     bits = modulator.decisions(columns, starts, period)
     time = columns["time"]
@@ -41,12 +215,38 @@ def integrator_plot(folder, target):
     stream.set_ylabel("bit")
     stream.set_xlabel("cycle after reset release")
     stream.grid(alpha=0.3)
-    figure.suptitle(os.path.basename(os.path.normpath(folder)).replace("_", " "), fontsize=9)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
+    figure.suptitle(STATES_RUN.replace("_", " "), fontsize=9)
+    return save(figure, out, "modulator_states.png")
+
+
+PLOTS = {
+    "spectrum": spectrum_plot,
+    "sweep": sweep_plot,
+    "loop_gain": loop_gain_plot,
+    "noise": noise_plot,
+    "transfer": transfer_plot,
+    "states": integrator_plot,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from a signoff build folder")
+    parser.add_argument("signoff", help="build folder of one configuration, as build/signoff/gwasd2")
+    parser.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)} (default: every plot)")
+    parser.add_argument("--out", default=DOC, help="folder of the PNG files (default: doc)")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}")
+    failed = 0
+    for name in args.plots or list(PLOTS):
+        try:
+            print(f"wrote {PLOTS[name](args.signoff, args.out)}")
+        except (PlotError, sndr.SndrError, modulator.MeasureError, OSError, ValueError) as error:
+            print(f"plots: {name}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: plots.py RUN_FOLDER")
-    integrator_plot(sys.argv[1], os.path.join(os.path.dirname(os.path.abspath(__file__)), "modulator_states.png"))
+    sys.exit(main())
