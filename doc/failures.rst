@@ -36,6 +36,9 @@ Decimator in the modulator deck never put out a word
 Modulator transient 60 % slower with the decimator in the deck
    With the ``d_cosim`` instance added, one 256-cycle transient at tt ran more than 10 minutes of CPU where it had taken about 6.5. ngspice drops the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit once a deck holds an XSPICE device, which forces far shorter steps in the analog part. The deck sets ``xtrtol=7`` in its control block, which keeps the tolerance that every earlier run used, and the run took about 7 minutes at tt with three other simulations on the machine, with a density error of 0 at +0.2 V in both modes and no decimator word in error.
 
+Decimator comparison refused every run at a negative input
+   In the first clean-clone CI run with the decimator in the deck, the seven runs at -0.2 and -0.3 V printed no ``decimator_word_errors``, because ``bit`` sat at 0.89 V at the first clock edge, half a period into the run and inside reset, where the measurement asked for a resolved level. The latch is still leaving the operating point there, with the CMFB nodes started at the swapped rails. The decimator ignores ``bit`` while ``rst`` is high, so the measurement now asks for a resolved bit only at edges after reset, and the seven runs read 0 word errors from their own output.
+
 First OTA and bias
 ------------------
 

@@ -213,10 +213,12 @@ def decimator_inputs(columns):
     period = float(np.median(np.diff(edges)))
     edges = edges[edges + cosim.SAMPLE_FRACTION * period <= time[-1]]
     level = np.interp(edges, time, columns["bit"])
-    if np.any((level > 0.3 * vdd) & (level < 0.7 * vdd)):
-        raise MeasureError("bit is unresolved at a clock edge")
-    bits = (level > 0.5 * vdd).astype(int)
     rst = (np.interp(edges, time, columns["rst"]) > 0.5 * vdd).astype(int)
+
+    # in reset the decimator ignores bit, which may still be settling from the operating point
+    if np.any((level > 0.3 * vdd) & (level < 0.7 * vdd) & (rst == 0)):
+        raise MeasureError("bit is unresolved at a clock edge after reset")
+    bits = np.where(rst == 1, 0, level > 0.5 * vdd).astype(int)
     return edges, bits, rst, period
 
 

@@ -204,3 +204,24 @@ def test_missing_column_fails(name):
     del columns[name]
     with pytest.raises(MeasureError):
         modulator.figures(columns, vin=0.0)
+
+
+def test_decimator_takes_each_edge_the_bit_decided_before_it():
+    bits = [int(value) for value in np.random.default_rng(11).integers(0, 2, 256)]
+    edges, taken, rst, period = modulator.decimator_inputs(waveform(bits))
+    assert period == pytest.approx(PERIOD, abs=PERIOD / 100)
+    released = int(np.flatnonzero(rst == 0)[0])
+    assert edges[released] == pytest.approx(FIRST_EDGE, abs=PERIOD / 100)
+    assert list(taken[released + 1:released + 256]) == bits[:255]
+
+
+def test_decimator_bit_may_settle_in_reset_but_not_after():
+    columns = waveform(pattern(2))
+    in_reset = (columns["time"] > 0.3 * PERIOD) & (columns["time"] < 0.7 * PERIOD)
+    columns["bit"][in_reset] = 0.5 * VDD
+    _, taken, rst, _ = modulator.decimator_inputs(columns)
+    assert rst[0] == 1 and taken[0] == 0
+    late = (columns["time"] > 100.3 * PERIOD) & (columns["time"] < 100.7 * PERIOD)
+    columns["bit"][late] = 0.5 * VDD
+    with pytest.raises(MeasureError):
+        modulator.decimator_inputs(columns)
