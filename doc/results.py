@@ -45,12 +45,18 @@ SOURCES = {
 }
 LAYOUT = "layout"
 
+# benches that simulate no transistor corner, whose rows signoff files under tt
+NO_CORNERS = ("decimator", "decimator_flow")
+
 VERDICTS = {"pass": "met", "fail": "missed"}
 MODES = {0: "mode L", 1: "mode H"}
 
 # substitutions for the datasheet, from rows and from figures that no row holds
 ROW_SUBSTITUTIONS = ("core_area", "decimator_area", "power_l", "power_h")
 FIGURE_SUBSTITUTIONS = {"ota1_area": ("gwasd2_ota1.area_um2", "um2")}
+
+
+STRETCH_NOTE = re.compile(r"stretch row (\w+), (met|missed|measured)[^:]*: (.*)$")
 
 
 class ResultsError(Exception):
@@ -114,6 +120,14 @@ def read_report(path):
             if not all(isinstance(field, str) for field in (name, status, text)):
                 raise TypeError
             table[name] = {"status": status, "text": text}
+
+        # stretch rows gate nothing, so the report gives them as notes, not items
+        for note in data["checks"]["spec"].get("notes", []):
+            match = STRETCH_NOTE.match(note)
+            if match:
+                name, words, text = match.groups()
+                status = "fail" if words.startswith("missed") else "pass"
+                table[name] = {"status": status, "text": text}
     except (KeyError, TypeError):
         raise ResultsError(f"{path} lacks the verdict, the figures or the spec check's items") from None
     return table, figures, verdict
@@ -130,6 +144,9 @@ def where(text):
     match = re.search(r"\bat (\S.*)$", bare)
     if not match:
         return ""
+    # a place rather than a corner, as for an area
+    if match.group(1).startswith("the "):
+        return match.group(1).strip()
     words = []
     for token in re.split(r"[\s,]+", match.group(1).strip()):
         key, _, value = token.partition("=")
@@ -268,6 +285,8 @@ def collect(root, configs, signoff_dir, pending_path):
                 raise ResultsError(f"{report_path} lacks row {row['name']}")
             figure = figure_of(row["name"], reports[name])
             figure["config"] = name
+            if row["figure"].split(".")[0] in NO_CORNERS:
+                figure["where"] = "no corner"
             if row["name"] in rows:
                 kept = rows[row["name"]]
                 kept["figure"] = worse(row, kept["figure"], figure)

@@ -58,6 +58,8 @@ def test_rows_known_answer(tmp_path):
     assert rows["offset"]["limit"] == "at most 6 mV, 20 seeds"
     assert rows["core_area"]["worst"] == "48,999 um2"
     assert rows["core_area"]["limit"] == "none"
+    assert rows["core_area"]["where"] == "the bounding box of gwasd2_integrator1"
+    assert rows["noise_l_stretch"]["where"] == "ff_hot, mode L"
 
 
 def test_verdicts_and_sources(tmp_path):
