@@ -25,7 +25,7 @@ SIZE = (700 / 90, 400 / 90)
 DPI = 90
 CORNER = "tt"
 MODES = ("L", "H")
-STATES_RUN = "ff_hot_mode_0.0_vin_-0.2"
+STATES_RUN = "ff_hot_mode_0_vin_-0.2"
 RUN_FOLDER = re.compile(r"^tt_mode_(?P<mode>[-\d.]+)_vin_(?P<vin>[-\d.]+)$")
 DENSITY_LINE = re.compile(r"^density = (\S+)$", re.MULTILINE)
 DENSITY_LIMIT = 0.02
