@@ -171,10 +171,11 @@ Review of the plan for the drawn core, the model and the decimator
      - serious
      - The planted fault divides both W and L of OTA1's folding sources by 10 in the schematic and the layout script (``tests/faults/folding_slip.patch``). W/L holds, the fitted flicker at 1 Hz rises about eightfold, and the model bench at ff_hot gives about 69.5 dB against about 83 dB without it (``signoff sim`` of the model bench on a patched copy).
      - fault ``folding_slip`` on the project row ``sndr_l_ff_hot`` (at least 76 dB, ff_hot)
+   * - 18
      - CI would take 45 to 50 minutes: 27 whole-modulator transients, faults started only after every other check, and the core's configuration run after the main one.
      - serious
      - No planted fault reruns a whole-modulator row at every corner, the two configurations run side by side, and the crossings run outside CI with rows that take an existing corner.
-     - CI wall time in the README
+     - CI wall time in the README (44 min 43 s for commit f98169c, with 36 transients, model_match's nine among them)
    * - 19
      - A decimator bench that reads a bitstream written by the model bench in the same run fails by chance. Benches share no results, both start side by side in an emptied folder, and a fault's copy keeps no run output, so the comb fault would crash instead of failing.
      - serious
