@@ -1,4 +1,4 @@
-* shared fixtures of the small-signal decks: ota1_ac, ota2_ac and noise
+* shared fixtures of the small-signal decks: ota1_ac, ota2_ac, noise and the model's block decks
 * each fixture freezes one phase of an integrator around its ota, with the integrator's own unit
 * capacitors and unit switches, so the ota sees the load it has in the loop
 
@@ -282,3 +282,55 @@ cw_sn sn 0 15f
 cw_op op 0 35f
 cw_on on 0 35f
 .ends int2_network
+
+* one loaded ota per loop-gain configuration
+* the output break serves the differential loop, the kill caps serve the cm loop
+.subckt ota1_fixture vdd modes ph1=0 rst=0 vz=0 iz=0 icm=0 kill=0 servo=1
+xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support ph1={ph1} rst={rst}
+rib2 vdd ib2 1k
+xota vdd 0 sp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+xbreak oxp oxn op on loop_break vz={vz} iz={iz}
+xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
+xservo oxp oxn sp sn vcm cmfb dc_servo servo={servo}
+
+* cm injection, and output shorts that kill the cm loop
+icm 0 cmfb dc 0 ac {icm}
+ckp oxp 0 {kill*1k+1e-21}
+ckn oxn 0 {kill*1k+1e-21}
+.ends ota1_fixture
+
+.subckt ota2_fixture vdd modes ph1=0 rst=0 vz=0 iz=0 icm=0 kill=0 servo=1
+xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib1 ib fixture_support ph1={ph1} rst={rst}
+rib1 vdd ib1 1k
+xota vdd 0 sp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota2
+xbreak oxp oxn op on loop_break vz={vz} iz={iz}
+xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int2_network
+xservo oxp oxn sp sn vcm cmfb dc_servo servo={servo}
+
+* cm injection, and output shorts that kill the cm loop
+icm 0 cmfb dc 0 ac {icm}
+ckp oxp 0 {kill*1k+1e-21}
+ckn oxn 0 {kill*1k+1e-21}
+.ends ota2_fixture
+
+* ota1 with its phase 2 load, servos as in the loop-gain fixtures
+.subckt noise_fixture vdd modes
+xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support
+rib2 vdd ib2 1k
+
+* noise is referred to a source in series with the positive gate
+vnin gp sp dc 0 ac 1
+xota vdd 0 gp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+vop oxp op dc 0
+von oxn on dc 0
+xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
+xservo oxp oxn sp sn vcm cmfb dc_servo
+.ends noise_fixture
+
+* cs1 of one side in its own units, for the corner's mim value
+.subckt cs1_units top bot
+xcs0 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs1 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs2 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs3 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+.ends cs1_units

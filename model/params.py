@@ -250,6 +250,9 @@ def ngspice(folder, deck, values):
     for line in text.splitlines():
         if re.match(r"\s*error\b", line, re.IGNORECASE):
             raise ParamsError(f"{path}: {line.strip()}")
+        # a failed operating point quietly becomes a transient one, which leaves latches undecided
+        if re.search(r"transient op started", line, re.IGNORECASE):
+            raise ParamsError(f"{path}: the operating point fell back to a transient")
     return text
 
 
@@ -265,9 +268,7 @@ def corner_values():
 
 def ota_loop(work, values, mode, ota):
     name = f"ota{ota}_mode_{mode.lower()}"
-    bias = {1: ("ib", "ib2", "ib2"), 2: ("ib1", "ib", "ib1")}[ota]
-    text = ngspice(os.path.join(work, name), "ota_loop.sp", dict(values, MODE=MODES[mode], OTA=ota,
-                                                                  BIAS1=bias[0], BIAS2=bias[1], SPARE=bias[2]))
+    text = ngspice(os.path.join(work, name), "ota_loop.sp", dict(values, MODE=MODES[mode], OTA=ota))
     figures = parse_figures(text)
     gain_db = need(figures, "gain_db", name)
     # the first integrator integrates in phase 2, the second in phase 1

@@ -296,3 +296,29 @@ def test_plusargs_refuse_garbled_files(path, value):
         run.plusargs_of(table, "L")
     with pytest.raises(run.ModelError):
         run.plusargs_of(GOOD, "H")
+
+
+# ngspice runs
+
+class Finished:
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, "", returncode
+
+
+@pytest.mark.parametrize("log, refused", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n", True),
+    ("Error: unknown subckt: gwasd2_ota9\n", True),
+])
+def test_deck_log_is_judged(tmp_path, monkeypatch, log, refused):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "probe.sp").write_text("probe deck\n.include @HEADER@\n.end\n")
+    monkeypatch.setattr(params, "DECKS", str(decks))
+    monkeypatch.setattr(params.subprocess, "run", lambda *args, **kwargs: Finished(log))
+    run = lambda: params.ngspice(str(tmp_path / "run"), "probe.sp", {"HEADER": "h.spice"})
+    if refused:
+        with pytest.raises(params.ParamsError):
+            run()
+    else:
+        assert run() == log

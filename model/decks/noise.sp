@@ -6,28 +6,13 @@ gwasd2 model parameters, ota1 input-referred noise spectrum and cs1
 .param servo_shift=0
 .option gmin=1e-15
 
-* ota1 with its phase 2 load, as in the noise deck
-.subckt noise_fixture vdd modes
-xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support
-rspare vdd ib2 1k
-vnin gp sp dc 0 ac 1
-xota vdd 0 gp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
-vop oxp op dc 0
-von oxn on dc 0
-xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
-xservo oxp oxn sp sn vcm cmfb dc_servo
-.ends noise_fixture
-
 vdd vdd 0 {vdd}
 vmodes modes 0 {mode*vdd}
 xn vdd modes noise_fixture
 
-* cs1 of one side, four units
+* cs1 of one side
 vcs cst 0 dc 0 ac 1
-xcs0 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcs1 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcs2 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcs3 cst 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs cst 0 cs1_units
 
 .control
 set num_threads=1
