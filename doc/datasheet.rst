@@ -209,7 +209,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high) and ff_hot 
 .. include:: results.rst
    :end-before: .. open items
 
-The table gives the worst figure of each row. Typical figures at tt that it does not give come from the clean-clone CI run of commit 6992165, with the first integrator and OTA1 extracted.
+The table gives the worst figure of each row. Typical figures at tt that it does not give come from the clean-clone CI run of commit f98169c, with the first integrator and OTA1 extracted.
 
 .. list-table::
    :header-rows: 1
