@@ -58,6 +58,7 @@ xlsn x1n lbn p2d p2db vdd 0 gwasd2_switch
 xlcn lbn vcm p1d p1db vdd 0 gwasd2_switch
 xlcan vcm lbn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+.options method=gear
 .tran 2n {tstop} 0 10n
 
 .control
@@ -74,10 +75,32 @@ let x1diff = v(x1p) - v(x1n)
 let x1cm = (v(x1p) + v(x1n)) / 2
 let x1first = 1e9
 let x1last = 1e9
-let cmlast = 1e9
 meas tran x1first find x1diff at=$&tfirst
 meas tran x1last find x1diff at=$&tlast
-meas tran cmlast find x1cm at=$&tlast
+
+* output common mode, mean over the last tenth of each phase in cycles 37 to 41
+* each window ends at the clock edge that ends its phase, a dead time before the phase itself
+* the figure of a phase is the window of largest magnitude off vcm
+let cmp1 = 0
+let cmp2 = 0
+let cycle = 37
+while cycle < 41.5
+  let tend1 = (cycle + 5) * tclk
+  let tbegin1 = tend1 - 0.05 * tclk
+  let tend2 = tend1 + 0.5 * tclk
+  let tbegin2 = tend2 - 0.05 * tclk
+  let window1 = 1e9
+  let window2 = 1e9
+  meas tran window1 avg x1cm from=$&tbegin1 to=$&tend1
+  meas tran window2 avg x1cm from=$&tbegin2 to=$&tend2
+  if abs(window1 - 0.9) > abs(cmp1)
+    let cmp1 = window1 - 0.9
+  end
+  if abs(window2 - 0.9) > abs(cmp2)
+    let cmp2 = window2 - 0.9
+  end
+  let cycle = cycle + 1
+end
 
 * no figure unless the clock starts decided, x1 is in range and the common mode has settled
 * a transient fallback of the operating point would leave the clock undecided at time zero
@@ -94,14 +117,23 @@ end
 if abs(x1last) > 0.4
   let good = 0
 end
-if abs(cmlast - 0.9) > 0.1
+if abs(cmp1) > 0.1
+  let good = 0
+end
+if abs(cmp2) > 0.1
   let good = 0
 end
 
-echo "x1 after cycle 1: $&x1first V, after cycle 41: $&x1last V, common mode $&cmlast V"
+echo "x1 after cycle 1: $&x1first V, after cycle 41: $&x1last V"
 if good > 0.5
-  let offset = abs(x1last - x1first) / (40 * 0.4) * 1000
+  let offset_signed = (x1last - x1first) / (40 * 0.4) * 1000
+  let offset = abs(offset_signed)
+  let cm_p1 = cmp1 * 1000
+  let cm_p2 = cmp2 * 1000
   echo "offset_mv = $&offset"
+  echo "offset_signed_mv = $&offset_signed"
+  echo "cm_p1_mv = $&cm_p1"
+  echo "cm_p2_mv = $&cm_p2"
 else
   echo "no figure: operating point or measure not valid"
 end

@@ -732,19 +732,46 @@ proc int1_draw {} {
     set width [expr {2 * [lindex [int1_pin gwasd2_switch vdd] 0]}]
 
     # control and reference lines over the top, down both sides
+    # a vss shield runs between two switching lines, because at 0.4 um apart a pair coupled by up
+    # to 56 fF, and that moved OTA1's output common mode by as much as 23 mV under mismatch
+    set switching {p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst rstb}
+    set slot 0
+    set previous ""
+    set shields {}
     for {set k 0} {$k < $count} {incr k} {
         set net [lindex $int1_control $k]
-        set xl($net) [expr {-27.0 - 0.8 * $k}]
-        set xr($net) [expr {$right + 27.0 + 0.8 * $k}]
-        set yk [expr {$ytop + 0.8 * $k}]
+        if {$net in $switching && $previous in $switching} {
+            lappend shields [list $slot $previous $net]
+            incr slot
+        }
+        set xl($net) [expr {-27.0 - 0.8 * $slot}]
+        set xr($net) [expr {$right + 27.0 + 0.8 * $slot}]
+        set yk [expr {$ytop + 0.8 * $slot}]
         set yline($net) $yk
         int1_rect m3 [expr {$xl($net) - 0.2}] [expr {$yk - 0.2}] \
             [expr {$xr($net) + 0.2}] [expr {$yk + 0.2}]
         int1_stack $xl($net) $yk 3 4
         int1_stack $xr($net) $yk 3 4
+        incr slot
+        set previous $net
     }
-    set xl(vinp) [expr {-27.0 - 0.8 * $count - 1.0}]
-    set xr(vinn) [expr {$right + 27.0 + 0.8 * $count + 1.0}]
+    set tracks $slot
+    set xl(vinp) [expr {-27.0 - 0.8 * $tracks - 1.0}]
+    set xr(vinn) [expr {$right + 27.0 + 0.8 * $tracks + 1.0}]
+
+    # shields, joined to the vss line by a strap over the top
+    set xstrap [expr {$right / 2.0 + 6.0}]
+    foreach shield $shields {
+        set slot [lindex $shield 0]
+        set xs1 [expr {-27.0 - 0.8 * $slot}]
+        set xs2 [expr {$right + 27.0 + 0.8 * $slot}]
+        set ys [expr {$ytop + 0.8 * $slot}]
+        int1_rect m3 [expr {$xs1 - 0.2}] [expr {$ys - 0.2}] [expr {$xs2 + 0.2}] [expr {$ys + 0.2}]
+        foreach x [list $xs1 $xs2 $xstrap] {int1_stack $x $ys 3 4}
+    }
+    int1_stack $xstrap $yline(vss) 3 4
+    int1_rect m4 [expr {$xstrap - 0.25}] [expr {$yline(vss) - 0.25}] \
+        [expr {$xstrap + 0.25}] [expr {$ytop + 0.8 * [lindex $shields end 0] + 0.25}]
 
     # switch rows at the lower corners, mirrored
     set onlines {p1d dp dn p1 p2 rst}
@@ -912,6 +939,16 @@ proc int1_draw {} {
         }
     }
 
+    # shield verticals as far down as both neighbours run
+    foreach side {xl xr} sign {-1 1} {
+        foreach shield $shields {
+            lassign $shield slot below above
+            set x [expr {($sign < 0) ? -27.0 - 0.8 * $slot : $right + 27.0 + 0.8 * $slot}]
+            set bottom [expr {max($low($side,$below), $low($side,$above))}]
+            int1_rect m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$ytop + 0.8 * $slot + 0.2}]
+        }
+    }
+
     # dummy ring to vss
     int1_rect m4 [expr {$xl(vss) - 0.2}] [expr {[lindex $int1_rowy 5] - 2}] \
         -2.5 [expr {[lindex $int1_rowy 5] + 2}]
@@ -922,7 +959,7 @@ proc int1_draw {} {
         common_label $net m3 [expr {$xc - 1}] [expr {$yline($net) - 0.2}] \
             [expr {$xc + 1}] [expr {$yline($net) + 0.2}]
     }
-    set yp [expr {$ytop + 0.8 * $count + 1.0}]
+    set yp [expr {$ytop + 0.8 * $tracks + 1.0}]
     foreach net {p2d p2db} dx {-2 2} {
         int1_rect m3 [expr {$xc + $dx - 0.5}] $yp [expr {$xc + $dx + 0.5}] [expr {$yp + 1}]
         common_label $net m3 [expr {$xc + $dx - 0.5}] $yp [expr {$xc + $dx + 0.5}] [expr {$yp + 1}]

@@ -62,6 +62,6 @@ xsrstn sump outn rst rstb vdd vss gwasd2_switch
 * minimum inverter, it drives only the reset switch gates
 xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet twice the nfet for balanced edges
-xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends gwasd2_integrator1

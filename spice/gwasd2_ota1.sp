@@ -3,18 +3,18 @@
 
 * bias from ib
 * unit pmos of every mirror, wide for a low saturation voltage at 1.71 V and -20 C
-xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
-* four units of tail
-xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.6 as=20.9 pd=4.64 ps=21.2
+xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* four units of tail, eight fingers of 16 um as drawn
+xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 * unit source into the cmfb reference diode
-xpr vbref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+xpr vbref ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 * replica of a folding source at a third of its current, under a copy of the cascode
 * the cascode carries one unit like the real ones, so the replica's drain sits at the folding-node voltage
 * and vbref is the gate voltage that the folding sources need
 xnr vbx vbref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=6 ad=0.774 as=0.774 pd=5.92 ps=5.92
 xncr vbref ncas vbx vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * unit source into the nmos cascode bias
-xpn ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+xpn ncas ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 * long and narrow so ncas leaves the folding sources a saturation voltage
 xnb ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 ad=0.189 as=0.189 pd=1.88 ps=1.88
 * sink for the pmos cascode bias, same as the replica
@@ -23,15 +23,16 @@ xnp pcas vbref vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=6 ad=0.774 as=0.774 pd=5
 xpb pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 240 um2 each for 1 mV pair offset sigma, wide for weak inversion, well tied to the tail
-xp1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=36.2 pd=13.9 ps=24.5
-xp2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=36.2 pd=13.9 ps=24.5
+* 240 um2 each, wide for weak inversion, well tied to the tail
+* 24 fingers of 10 um as drawn, since the lvt bins select on the finger width and split at 7 um
+xp1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xp2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
 * folding sources
 * 48 um2 each for flicker, long for a low gm against the pair
-* three fingers of the replica's width, since a narrower device needs some 20 mV more gate drive
-xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=3 ad=1.547 as=1.547 pd=3.83 ps=3.83
-xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=3 ad=1.547 as=1.547 pd=3.83 ps=3.83
+* three separate units of the replica's width, since a narrower device needs some 20 mV more gate drive
+xn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.01 l=6 nf=3 ad=2.323 as=2.323 pd=17.76 ps=17.76
+xn2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.01 l=6 nf=3 ad=2.323 as=2.323 pd=17.76 ps=17.76
 
 * nmos cascodes
 * short for a high folding-node pole
@@ -43,8 +44,8 @@ xnc2 outp ncas foldp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpc1 outn pcas srcn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpc2 outp pcas srcp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * one unit each
-xps1 srcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
-xps2 srcp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.2
+xps1 srcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xps2 srcp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * cmfb sense
 xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
