@@ -1,0 +1,144 @@
+gwasd2 second integrator alone, gains G2 and G3 from its steps with the DAC alternating
+
+.param mode=1
+.param x1in=0.03
+.param tclk={mode > 0.5 ? 1/1.024e6 : 1/256e3}
+.param trst={4.75*tclk}
+.param tstop={32*tclk}
+
+xint vdd 0 x1p x1n vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib2 cmfb x2p x2n gwasd2_integrator2
+xbias vdd 0 ibias mode ib1 ib2 gwasd2_bias
+xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db gwasd2_clock
+
+* dac gates from a comparator that decides a square wave at fs/2, so y alternates with real gating
+xdac vdd 0 sqp sqn p1 p2d rst dp dpb dn dnb bit gwasd2_comparator
+* the comparator of the loop as the output load
+xload vdd 0 x2p x2n p1 p2d rst ldp ldpb ldn ldnb lbit gwasd2_comparator
+
+* supply, bias and mode
+vvdd vdd 0 {vdd}
+iibias vdd ibias 5u
+vmode mode_src 0 {mode*vdd}
+rmode mode_src mode 50
+
+* references and common mode, 100 ohm with 100 pF at the pin
+vvrefp vrefp_src 0 1.1
+rrefp vrefp_src vrefp 100
+crefp vrefp 0 100p
+vvrefn vrefn_src 0 0.7
+rrefn vrefn_src vrefn 100
+crefn vrefn 0 100p
+vvcm vcm_src 0 0.9
+rcm vcm_src vcm 100
+ccm vcm 0 100p
+
+* x1 held at x1in, 1 kohm per side
+vx1p x1p_src 0 {0.9 + x1in/2}
+rx1p x1p_src x1p 1k
+vx1n x1n_src 0 {0.9 - x1in/2}
+rx1n x1n_src x1n 1k
+
+* square wave for the dac comparator, edges in the middle of phase 2, 1 kohm per side
+vsqp sqp_src 0 pulse(0.91 0.89 {1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
+rsqp sqp_src sqp 1k
+vsqn sqn_src 0 pulse(0.89 0.91 {1.25*tclk} 2n 2n {tclk-2n} {2*tclk})
+rsqn sqn_src sqn 1k
+* as the second integrator's hold capacitors, without which the comparator's own kick decided it
+csqp sqp 0 0.4p
+csqn sqn 0 0.4p
+
+* clock and reset through 50 ohm with 2 ns edges
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
+rrst rst_src rst 50
+
+* loads of the dac and load comparators' other outputs
+cdp dp 0 20f
+cdn dn 0 20f
+cldp ldp 0 20f
+cldn ldn 0 20f
+cbit bit 0 10f
+clbit lbit 0 10f
+
+* gear, as in the modulator deck, because the comparators regenerate
+.options method=gear
+.tran {tclk/400} {tstop} 0 {tclk/100}
+
+.control
+set num_threads=1
+save v(x2p) v(x2n) v(dp) v(dn) v(vdd) v(mode_src) v(x1p_src) v(x1n_src)
+run
+
+* cycle k starts at the rising clock edge of (k + 4.5) periods; phase 1 is the clock's high half
+* x2 is read 5 ns before the end of phase 1, where the comparator takes it, and y in the middle
+* of the phase 2 that the step in between integrates
+* 16 steps from the end of cycle 10, because in mode L the first steps after reset came out up to twice their size
+let vdd0 = v(vdd)[0]
+let tclk = 1/1.024e6
+if v(mode_src)[0] < 0.5 * vdd0
+  let tclk = 1/256e3
+end
+let x1in = v(x1p_src)[0] - v(x1n_src)[0]
+let vr = 0.4
+let steps = 16
+let first = 16
+let sumdy = 0
+let sumd = 0
+let undecided = 0
+let repeats = 0
+let yprev = 0
+let k = 0
+let xnow = 0
+let xnext = 0
+let dpv = 0
+let dnv = 0
+let xdiff = v(x2p) - v(x2n)
+let tnow = (first - 1) * tclk - 5e-9
+meas tran xnow find xdiff at=$&tnow
+while k < steps
+  let tmid = (first - 1 + k) * tclk + tclk / 4
+  let tnext = (first + k) * tclk - 5e-9
+  meas tran dpv find v(dp) at=$&tmid
+  meas tran dnv find v(dn) at=$&tmid
+  meas tran xnext find xdiff at=$&tnext
+  let y = 0
+  if dpv > 0.9 * vdd0
+    if dnv < 0.1 * vdd0
+      let y = 1
+    end
+  end
+  if dnv > 0.9 * vdd0
+    if dpv < 0.1 * vdd0
+      let y = -1
+    end
+  end
+  if y = 0
+    let undecided = undecided + 1
+  end
+  if y = yprev
+    let repeats = repeats + 1
+  end
+  let yprev = y
+  let sumdy = sumdy + (xnext - xnow) * y
+  let sumd = sumd + (xnext - xnow)
+  let xnow = xnext
+  let k = k + 1
+end
+
+* the step is G2 (x1 - G3 y Vr), so with y alternating the drift gives G2 and the alternation G2 G3
+let g2 = sumd / (steps * x1in)
+let g3 = -sumdy / (steps * vr * g2)
+echo "$&steps steps: $&undecided undecided dac gates, $&repeats repeated bits, x2 after them $&xnow V"
+if undecided = 0
+  if repeats = 0
+    echo "g2 = $&g2"
+    echo "g3 = $&g3"
+  else
+    echo "no figure: the dac did not alternate"
+  end
+else
+  echo "no figure: a dac gate was not decided in phase 2"
+end
+.endc
+.end
