@@ -1,9 +1,12 @@
-"""The model bench: block parameters at the corner, then an amplitude sweep in both modes."""
+"""The model bench: block parameters at the corner, then an amplitude sweep and the in-band noise in both modes."""
 
 import json
+import math
 import os
 import shutil
 import sys
+
+import numpy as np
 
 from measure import sndr
 from model import params, run
@@ -15,6 +18,80 @@ SEED = 1
 # dBFS, coarse up to -10 and in half steps around the expected peak
 AMPLITUDES = (-60.0, -40.0, -20.0, -12.0, -10.0, -8.0, -7.0, -6.0, -5.5, -5.0, -4.5, -4.0, -3.5, -3.0,
               -2.5, -2.0, -1.5, -1.0)
+
+
+# noise records: long enough that the first bin clear of the dc lobe lies below 0.5 Hz, as in benches/noise.sp
+NOISE_RECORDS = {"L": 2**22, "H": 2**23}
+NOISE_LOW_HZ = 0.5
+NOISE_AMPLITUDE_DBFS = -6.0
+NOISE_SEED = 3
+
+
+def band_power(samples, sample_rate, low_hz, high_hz, tone_hz):
+    """Power of a real record from low_hz to high_hz, leaving out the dc lobe and the tone's lobe.
+
+    The spectrum is windowed as for SNDR, and the counted bins are scaled by the window's noise
+    power, so white noise of variance s^2 gives about s^2 (high_hz - low_hz) / (sample_rate / 2).
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 1024 or not np.all(np.isfinite(samples)):
+        raise sndr.SndrError("noise record is short or holds a value that is not finite")
+    length = len(samples)
+    window = sndr.blackman_harris(length)
+    spectrum = np.abs(np.fft.rfft(samples * window)) ** 2
+    bin_hz = sample_rate / length
+    lower = max(sndr.LOBE_BINS + 1, math.ceil(low_hz / bin_hz))
+    upper = int(math.floor(high_hz / bin_hz))
+    tone = int(round(tone_hz / bin_hz))
+    if not lower + sndr.LOBE_BINS < tone < upper - sndr.LOBE_BINS:
+        raise sndr.SndrError(f"tone at {tone_hz} Hz is not inside the band {low_hz} to {high_hz} Hz")
+    counted = np.ones(upper + 1, dtype=bool)
+    counted[:lower] = False
+    counted[tone - sndr.LOBE_BINS:tone + sndr.LOBE_BINS + 1] = False
+    return 2 * float(spectrum[:upper + 1][counted].sum()) / (length * float(np.sum(window**2)))
+
+
+def model_noise(runner, parameters, mode, folder):
+    """In-band input-referred noise of the model in V rms, from one record with its noise and one without."""
+    sample_rate, band_hz = sndr.MODES[mode]
+    length = NOISE_RECORDS[mode]
+    frequency = TONE_BIN * sample_rate / sndr.RECORD_BITS
+    powers = []
+    for noise in (1, 0):
+        path = os.path.join(folder, f"noise_mode_{mode.lower()}_{'on' if noise else 'off'}.txt")
+        header = (f"gwasd2 model bitstream, mode {mode}, sine {NOISE_AMPLITUDE_DBFS:g} dBFS at {frequency:.4f} Hz, "
+                  f"corner {parameters['corner']}, {length} cycles, seed {NOISE_SEED}, noise {'on' if noise else 'off'}")
+        run.simulate(runner, path, mode, length, NOISE_SEED, parameters, amplitude_dbfs=NOISE_AMPLITUDE_DBFS,
+                     frequency=frequency, header=header, overrides={"noise": noise})
+        bits = sndr.read_bits(path)
+        if len(bits) != length:
+            raise sndr.SndrError(f"{path} holds {len(bits)} bits, not {length}")
+        powers.append(band_power(2.0 * bits - 1.0, sample_rate, NOISE_LOW_HZ, band_hz, frequency))
+        os.remove(path)
+    return noise_of(*powers)
+
+
+def noise_of(power_on, power_off):
+    """Input-referred noise in V rms from the in-band powers of the bitstream with and without the noise sources.
+
+    The sources are independent of the quantization noise, so their power is the difference, and a
+    bit of +-1 stands for +-VREF at the input.
+    """
+    if not (math.isfinite(power_on) and math.isfinite(power_off)) or power_off < 0 or power_on <= power_off:
+        raise sndr.SndrError(f"in-band power {power_on!r} with noise is not above {power_off!r} without")
+    return run.FULL_SCALE_V * math.sqrt(power_on - power_off)
+
+
+def noise_estimate(folder, values, mode):
+    """noise_uv of benches/noise.sp at the corner and mode, in V."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "noise.sp"), "w") as handle:
+        handle.write(params.bench_deck("noise.sp", values["HEADER"], values["NETLIST"], {"mode": params.MODES[mode]}))
+    figures = params.parse_figures(params.run_deck(folder, "noise.sp"))
+    estimate = params.need(figures, "noise_uv", f"benches/noise.sp in mode {mode}") * 1e-6
+    if not estimate > 0:
+        raise params.ParamsError(f"benches/noise.sp gives {estimate} V in mode {mode}")
+    return estimate
 
 
 def sweep(runner, parameters, mode, folder):
@@ -54,6 +131,15 @@ def main():
         print(params.summary(parameters))
         runner = run.build(os.path.join(folder, "model_build"))
         peaks = {mode: sweep(runner, parameters, mode, folder) for mode in ("L", "H")}
+
+        # the model's noise against the noise deck's estimate at the same corner
+        values = params.corner_values()
+        noise = {}
+        for mode in ("L", "H"):
+            estimate = noise_estimate(os.path.join(folder, "noise_estimate", f"mode_{mode.lower()}"), values, mode)
+            model = model_noise(runner, parameters, mode, folder)
+            print(f"mode {mode} in-band noise: {1e6 * model:.2f} uV in the model, {1e6 * estimate:.2f} uV estimated")
+            noise[mode] = 20 * math.log10(model / estimate)
     except (params.ParamsError, run.ModelError, sndr.SndrError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -61,6 +147,8 @@ def main():
     for mode, (value, amplitude) in peaks.items():
         print(f"sndr_{mode.lower()}_db = {value:.2f}")
         print(f"sndr_{mode.lower()}_peak_dbfs = {amplitude:g}")
+    for mode, value in noise.items():
+        print(f"noise_{mode.lower()}_db_off = {value:.3f}")
     return 0
 
 

@@ -4,9 +4,6 @@
 
 module gwasd2_model;
 
-  localparam real G1 = 0.4;
-  localparam real G2 = 0.4;
-  localparam real G3 = 0.4;
   localparam real VREF = 0.4;
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI = 3.141592653589793;
@@ -21,6 +18,9 @@ module gwasd2_model;
   real amplitude = 0.0;
   real frequency = 0.0;
   real dc = 0.0;
+
+  // capacitor ratios; G3 is positive when the second dac path subtracts
+  real g1 = 0.4, g2 = 0.4, g3 = 0.4;
 
   // OTA figures, differential volts; a gain of 0 stands for an ideal OTA
   real gain1 = 0.0, gain2 = 0.0;
@@ -40,8 +40,18 @@ module gwasd2_model;
   real offset = 0.0;
   real hysteresis = 0.0;
 
+  // input offsets of the two integrators, and 0 to switch every noise source off
+  real offset1 = 0.0, offset2 = 0.0;
+  integer noise = 1;
+
   reg [8*1024-1:0] out_path;
   integer out_file;
+
+  // imposed bits: decisions come from bits_file, each cycle's x1 and x2 go to states_file
+  reg [8*1024-1:0] bits_path, states_path;
+  integer bits_file = 0, states_file = 0;
+  real x1_start = 0.0, x2_start = 0.0;
+  integer bit_start = 1;
 
   // loop state
   real x1, x2, y, u;
@@ -134,6 +144,23 @@ module gwasd2_model;
     end
   endfunction
 
+  // next 0 or 1 of the bits file; lines starting with # are skipped
+  function real imposed_bit();
+    integer character;
+    begin
+      imposed_bit = 0.0;
+      character = $fgetc(bits_file);
+      while (character == "#" || character == " " || character == "\n" || character == "\r") begin
+        if (character == "#")
+          while (character != "\n" && character != -1) character = $fgetc(bits_file);
+        character = $fgetc(bits_file);
+      end
+      if (character == "1") imposed_bit = 1.0;
+      else if (character == "0") imposed_bit = -1.0;
+      else $fatal(1, "gwasd2_model: the bits file ends or holds %0d where a bit is due", character);
+    end
+  endfunction
+
   integer n;
 
   initial begin
@@ -165,11 +192,34 @@ module gwasd2_model;
     void'($value$plusargs("kelvin=%f", kelvin));
     void'($value$plusargs("offset=%f", offset));
     void'($value$plusargs("hysteresis=%f", hysteresis));
+    void'($value$plusargs("g1=%f", g1));
+    void'($value$plusargs("g2=%f", g2));
+    void'($value$plusargs("g3=%f", g3));
+    void'($value$plusargs("offset1=%f", offset1));
+    void'($value$plusargs("offset2=%f", offset2));
+    void'($value$plusargs("noise=%d", noise));
+    void'($value$plusargs("x1_start=%f", x1_start));
+    void'($value$plusargs("x2_start=%f", x2_start));
+    void'($value$plusargs("bit_start=%d", bit_start));
+    if (noise == 0) begin
+      white = 0.0;
+      flicker = 0.0;
+      sampled = 0.0;
+      cs1 = 0.0;
+    end
 
     out_file = $fopen(out_path, "w");
     if (out_file == 0) begin
       $display("gwasd2_model: cannot open %0s", out_path);
       $finish;
+    end
+    if ($value$plusargs("bits=%s", bits_path)) begin
+      bits_file = $fopen(bits_path, "r");
+      if (bits_file == 0) $fatal(1, "gwasd2_model: cannot open %0s", bits_path);
+    end
+    if ($value$plusargs("states=%s", states_path)) begin
+      states_file = $fopen(states_path, "w");
+      if (states_file == 0) $fatal(1, "gwasd2_model: cannot open %0s", states_path);
     end
 
     // independent streams, each seeded from the run's seed
@@ -182,32 +232,40 @@ module gwasd2_model;
     setup_flicker;
 
     half_period = 0.5 / sample_rate;
-    pole1 = leak_pole(gain1, G1);
-    step_gain1 = leak_gain(gain1, G1);
-    pole2 = leak_pole(gain2, G2 * (1.0 + G3));
-    step_gain2 = leak_gain(gain2, G2);
+    pole1 = leak_pole(gain1, g1);
+    step_gain1 = leak_gain(gain1, g1);
+    pole2 = leak_pole(gain2, g2 * (1.0 + g3));
+    step_gain2 = leak_gain(gain2, g2);
 
-    // reset: both integrators empty, dac held at +1
-    x1 = 0.0;
-    x2 = 0.0;
-    y = 1.0;
+    // reset leaves both integrators empty with the dac held at +1, unless a start is given
+    x1 = x1_start;
+    x2 = x2_start;
+    y = bit_start != 0 ? 1.0 : -1.0;
 
     for (n = 0; n < cycles; n = n + 1) begin
-      u = dc + amplitude * $sin(2.0 * PI * frequency * n / sample_rate) + input_noise();
+      u = dc + amplitude * $sin(2.0 * PI * frequency * n / sample_rate) + offset1 + input_noise();
 
       // phase 1: x2[n+1] = x2[n] + G2 (x1[n+1] - G3 y[n] Vr), then y[n+1] = sign(x2[n+1])
-      x2 = x2 + settled(pole2 * x2 + step_gain2 * (x1 - G3 * y * VREF) - x2, tau2, slew2, half_period);
+      x2 = x2 + settled(pole2 * x2 + step_gain2 * (x1 + offset2 - g3 * y * VREF) - x2, tau2, slew2, half_period);
       x2 = clipped(x2, low2, high2);
-      y = x2 - offset + 0.5 * hysteresis * y > 0.0 ? 1.0 : -1.0;
+      if (bits_file != 0)
+        y = imposed_bit();
+      else
+        y = x2 - offset + 0.5 * hysteresis * y > 0.0 ? 1.0 : -1.0;
       $fwrite(out_file, "%0d", y > 0.0 ? 1 : 0);
       if (n % 64 == 63 || n == cycles - 1) $fwrite(out_file, "\n");
 
       // phase 2: x1[n+1] = x1[n] + G1 (u[n] - y[n] Vr)
       x1 = x1 + settled(pole1 * x1 + step_gain1 * (u - y * VREF) - x1, tau1, slew1, half_period);
       x1 = clipped(x1, low1, high1);
+
+      // x2 as the comparator took it, x1 as the second integrator will take it
+      if (states_file != 0) $fwrite(states_file, "%.9e %.9e\n", x1, x2);
     end
 
     $fclose(out_file);
+    if (bits_file != 0) $fclose(bits_file);
+    if (states_file != 0) $fclose(states_file);
     $finish;
   end
 

@@ -14,6 +14,14 @@ from model import params, run
 INPUTS_V = (-0.2, 0.0, 0.2)
 MODE = "L"
 SEED = 1
+
+# each phase's switches move a few ns after its clock edge, so the states are read this far ahead of it
+EDGE_LEAD_S = 10e-9
+
+# input-offset fit
+FIT_ROUNDS = 2
+FIT_STEP_V = 1e-4
+
 DECK = os.path.join(params.ROOT, "benches", "modulator.sp")
 DECIMATOR = os.path.join(params.ROOT, "build", "rtl", "gwasd2_sinc3.vvp")
 
@@ -56,7 +64,8 @@ def start_transient(folder, vin, header, netlist):
     return subprocess.Popen(["ngspice", "-b", "modulator.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def transistor_bits(folder, vin):
+def transistor_run(folder, vin):
+    """Bits, x1 and x2 of each cycle of one transistor run."""
     with open(os.path.join(folder, "modulator.log")) as handle:
         for line in handle:
             if re.match(r"\s*error\b", line, re.IGNORECASE):
@@ -64,9 +73,69 @@ def transistor_bits(folder, vin):
     try:
         columns = modulator.read_columns(os.path.join(folder, "modulator.dat"))
         _, bits, _, _ = modulator.figures(columns, vin)
+        x1, x2 = transistor_states(columns)
     except modulator.MeasureError as error:
         raise MatchError(f"{folder}: {error}") from None
-    return bits
+    return bits, x1, x2
+
+
+def transistor_states(columns):
+    """Differential x1 and x2 of each cycle, where the next stage takes them.
+
+    x2 is read just before the clock falls: p1 falls a few ns later and the comparator decides on x2
+    then. x1 is read just before the clock rises at the end of the cycle: p2 falls a few ns later and
+    C_I2 keeps x1 then. Both states are flat for at least 200 ns before those edges.
+    """
+    time = columns["time"]
+    half = 0.5 * columns["vdd"][0]
+    starts, period = modulator.cycle_starts(columns)
+    if len(starts) != modulator.CYCLES:
+        raise modulator.MeasureError(f"{len(starts)} cycles after reset release, not {modulator.CYCLES}")
+    falls = modulator.crossings(time, columns["clk"], half, rising=False)
+    following = np.searchsorted(falls, starts)
+    if following[-1] >= len(falls) or np.any(falls[following] > starts + period):
+        raise modulator.MeasureError("a cycle has no falling clock edge")
+    phase1_ends = falls[following]
+    phase2_ends = np.append(starts[1:], starts[-1] + period)
+    if phase2_ends[-1] - EDGE_LEAD_S > time[-1]:
+        raise modulator.MeasureError("the run ends before the last cycle's x1 is read")
+    x1 = np.interp(phase2_ends - EDGE_LEAD_S, time, columns["x1p"] - columns["x1n"])
+    x2 = np.interp(phase1_ends - EDGE_LEAD_S, time, columns["x2p"] - columns["x2n"])
+    return x1, x2
+
+
+def state_run(runner, parameters, vin, bits, x1, x2, folder):
+    """The model on a transistor run's bits from cycle 33, with the two integrators' input offsets fitted.
+
+    The model starts from the transistor's states at the end of cycle 32, after the start-up that the
+    startup row bounds. It has no integrator offsets, and with the bits imposed an input error of
+    0.1 mV integrates to about 20 mV in x1 and a parabola near 1 V in x2 over 224 cycles, so an input
+    offset of each integrator is fitted by least squares over both states. A constant cannot take up
+    a wrong gain, which scales every step. Returns the offsets and the model's x1 and x2 of cycles 33
+    to 256.
+    """
+    first = modulator.FIRST_COUNTED - 1
+    start = (float(x1[first - 1]), float(x2[first - 1]), int(bits[first - 1]))
+    imposed = bits[first:modulator.CYCLES]
+    target = np.concatenate([x1[first:], x2[first:]])
+
+    def trace(offsets):
+        overrides = {"noise": 0, "offset1": offsets[0], "offset2": offsets[1]}
+        return np.concatenate(run.states(runner, folder, MODE, imposed, parameters, dc=vin, start=start,
+                                         overrides=overrides))
+
+    offsets = np.zeros(2)
+    for _ in range(FIT_ROUNDS):
+        base = trace(offsets)
+        slopes = [(trace(offsets + FIT_STEP_V * unit) - base) / FIT_STEP_V for unit in np.eye(2)]
+        offsets = offsets + np.linalg.lstsq(np.column_stack(slopes), target - base, rcond=None)[0]
+    final = trace(offsets)
+    count = len(imposed)
+    return offsets, final[:count], final[count:]
+
+
+def rms(difference):
+    return float(np.sqrt(np.mean(np.square(difference))))
 
 
 def counted_density(bits):
@@ -110,11 +179,23 @@ def main():
         processes = []
 
         differences = []
+        worst_state = 0.0
         for vin, run_folder in zip(INPUTS_V, runs):
-            transistor = counted_density(transistor_bits(run_folder, vin))
+            bits, x1, x2 = transistor_run(run_folder, vin)
+            transistor = counted_density(bits)
             model = counted_density(model_bits(runner, parameters, vin, folder))
             differences.append(abs(model - transistor))
             print(f"{vin:+.1f} V: ones density {transistor:.4f} on transistors, {model:.4f} in the model")
+
+            # states with the transistor run's own bits and the model's noise off, as the transient has none
+            first = modulator.FIRST_COUNTED - 1
+            offsets, x1_model, x2_model = state_run(runner, parameters, vin, bits, x1, x2,
+                                                    os.path.join(folder, f"states_{vin:+.1f}"))
+            x1_rms, x2_rms = rms(x1_model - x1[first:]), rms(x2_model - x2[first:])
+            worst_state = max(worst_state, x1_rms, x2_rms)
+            print(f"{vin:+.1f} V: state rms difference {1e3 * x1_rms:.3f} mV in x1, {1e3 * x2_rms:.3f} mV in x2, "
+                  f"with fitted input offsets {1e3 * offsets[0]:.3f} and {1e3 * offsets[1]:.3f} mV")
+        step = parameters["ratios"]["g1"] * run.FULL_SCALE_V
     except (MatchError, params.ParamsError, run.ModelError) as error:
         print(f"model_match: {error}", file=sys.stderr)
         for process, log in processes:
@@ -123,6 +204,8 @@ def main():
             log.close()
         return 1
     print(f"density_diff = {max(differences):.6g}")
+    print(f"state_rms_mv = {1e3 * worst_state:.4g}")
+    print(f"state_rms_step = {worst_state / step:.4g}")
     return 0
 
 

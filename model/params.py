@@ -235,12 +235,35 @@ def render(name, destination, values):
 
 
 def ngspice(folder, deck, values):
-    """Run one deck in its own folder; returns its log."""
+    """Run one deck of model/decks in its own folder; returns its log."""
     os.makedirs(folder, exist_ok=True)
+    render(deck, os.path.join(folder, deck), values)
+    return run_deck(folder, deck)
+
+
+def bench_deck(name, header, netlist, parameters=None):
+    """A deck of benches/ on the corner's header and netlist, ahead of the deck's own includes."""
+    path = os.path.join(ROOT, "benches", name)
+    if not os.path.isfile(path):
+        raise ParamsError(f"benches/{name} is missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if len(lines) < 2:
+        raise ParamsError(f"benches/{name} holds no deck")
+    for key in parameters or {}:
+        if any(re.match(rf"\s*\.param\b.*\b{key}\s*=", line, re.IGNORECASE) for line in lines):
+            raise ParamsError(f"benches/{name} sets {key} itself")
+    # ngspice keeps the first definition of a subcircuit, so the netlist's cells come before the deck's own
+    head = [f".include {header}", f".include {netlist}"]
+    head += [f".param {key}={value}" for key, value in (parameters or {}).items()]
+    return "\n".join([lines[0]] + head + lines[1:]) + "\n"
+
+
+def run_deck(folder, deck):
+    """Run a deck already written in folder; returns its log."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT.format(root=ROOT))
     path = os.path.join(folder, deck)
-    render(deck, path, values)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(os.path.join(folder, deck.replace(".sp", ".log")), "w") as handle:
@@ -310,6 +333,26 @@ def comparator(work, values):
             "rising_trip_v": rising, "falling_trip_v": falling}
 
 
+# block decks of the capacitor ratios and the figures that each prints
+RATIO_DECKS = (("integrator1.sp", ("g1",)), ("integrator2.sp", ("g2", "g3")))
+
+
+def ratios(work, values):
+    """G1 of the first integrator with its extracted wiring, G2 and G3 of the second, from their block decks."""
+    result = {}
+    for deck, names in RATIO_DECKS:
+        folder = os.path.join(work, deck.replace(".sp", ""))
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, deck), "w") as handle:
+            handle.write(bench_deck(deck, values["HEADER"], values["NETLIST"]))
+        figures = parse_figures(run_deck(folder, deck))
+        for name in names:
+            result[name] = need(figures, name, deck)
+    if not (0 < result["g1"] < 1 and 0 < result["g2"] < 1 and 0 < abs(result["g3"]) < 1):
+        raise ParamsError(f"capacitor ratios out of range: {result}")
+    return result
+
+
 def extract(work):
     values = corner_values()
     temperature = os.environ.get("SIGNOFF_TEMP")
@@ -319,6 +362,7 @@ def extract(work):
         raise ParamsError(f"$SIGNOFF_TEMP is not a temperature: {temperature!r}") from None
 
     params = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature_c": temperature}
+    params["ratios"] = ratios(work, values)
     capacitances = []
     for mode in MODES:
         params[mode], capacitance = mode_params(work, values, mode)
@@ -332,6 +376,7 @@ def extract(work):
 
 def summary(params):
     lines = [f"corner {params['corner']}, {params['temperature_c']:g} C, cs1 {params['cs1_f'] * 1e12:.4f} pF",
+             "capacitor ratios: G1 {g1:.4f}, G2 {g2:.4f}, G3 {g3:.4f}".format(**params["ratios"]),
              "comparator offset {:.1f} uV, hysteresis {:.1f} uV".format(
                  params["comparator"]["offset_v"] * 1e6, params["comparator"]["hysteresis_v"] * 1e6)]
     for mode in MODES:

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join(ROOT, "model", "gwasd2_model.sv")
 TOP = "gwasd2_model"
@@ -54,6 +56,12 @@ def plusargs_of(params, mode):
     args["sampled"] = figure(params, mode, "noise", "sampled_v")
     if min(args["white"], args["flicker"], args["sampled"]) < 0 or not 0 < args["slope"] < 2:
         raise ModelError(f"noise figures of mode {mode} are out of range")
+
+    args["g1"] = figure(params, "ratios", "g1")
+    args["g2"] = figure(params, "ratios", "g2")
+    args["g3"] = figure(params, "ratios", "g3")
+    if not (0 < args["g1"] < 1 and 0 < args["g2"] < 1 and 0 < abs(args["g3"]) < 1):
+        raise ModelError("capacitor ratios are out of range")
 
     args["cs1"] = figure(params, "cs1_f")
     args["kelvin"] = figure(params, "temperature_c") + 273.15
@@ -139,6 +147,57 @@ def simulate(runner, out, mode, cycles, seed=1, params=None, dc=0.0, amplitude_d
         handle.write(body)
     os.remove(raw)
     return out
+
+
+def states(runner, folder, mode, bits, params=None, dc=0.0, start=(0.0, 0.0, 1), overrides=None):
+    """Run the model on imposed bits from a start (x1, x2, last bit) and return its x1 and x2 of each cycle.
+
+    x2 is the value that the comparator takes in phase 1, x1 the value at the end of phase 2.
+    """
+    if mode not in SAMPLE_RATES:
+        raise ModelError(f"unknown mode {mode!r}")
+    bits = [int(bit) for bit in bits]
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise ModelError("imposed bits must be a non-empty run of 0 and 1")
+    x1_start, x2_start, bit_start = start
+    if bit_start not in (0, 1) or not (math.isfinite(x1_start) and math.isfinite(x2_start)):
+        raise ModelError(f"start {start!r} is not two states and a bit")
+    os.makedirs(folder, exist_ok=True)
+    imposed = os.path.join(folder, "imposed_bits.txt")
+    trace = os.path.join(folder, "states.txt")
+    if os.path.exists(trace):
+        os.remove(trace)
+    with open(imposed, "w") as handle:
+        handle.writelines("".join(map(str, bits[index:index + 64])) + "\n" for index in range(0, len(bits), 64))
+
+    args = plusargs_of(params, mode) if params is not None else {}
+    args["fs"] = SAMPLE_RATES[mode]
+    args["dc"] = dc
+    args["x1_start"] = x1_start
+    args["x2_start"] = x2_start
+    args.update(overrides or {})
+    command = runner + [f"+out={os.path.join(folder, 'bits.txt')}", f"+cycles={len(bits)}", f"+bits={imposed}",
+                        f"+states={trace}", f"+bit_start={bit_start}"]
+    command += [f"+{name}={value:.12g}" for name, value in args.items()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(trace):
+        raise ModelError(f"model run failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+    values = []
+    with open(trace) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            try:
+                pair = [float(field) for field in fields]
+            except ValueError:
+                pair = []
+            if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
+                raise ModelError(f"{trace}:{number}: not two finite states: {line.strip()!r}")
+            values.append(pair)
+    if len(values) != len(bits):
+        raise ModelError(f"model wrote {len(values)} states for {len(bits)} imposed bits")
+    table = np.array(values)
+    return table[:, 0], table[:, 1]
 
 
 def main(argv=None):

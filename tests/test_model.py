@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -43,7 +44,8 @@ def settled(step, tau, slew, window):
 
 
 def reference(cycles, dc=0.0, amplitude=0.0, frequency=0.0, fs=FS_L, gain1=0.0, gain2=0.0, tau1=0.0, tau2=0.0,
-              slew1=0.0, slew2=0.0, high1=10.0, low1=-10.0, high2=10.0, low2=-10.0, offset=0.0, hysteresis=0.0):
+              slew1=0.0, slew2=0.0, high1=10.0, low1=-10.0, high2=10.0, low2=-10.0, offset=0.0, hysteresis=0.0,
+              g1=0.4, g2=0.4, g3=0.4, offset1=0.0, offset2=0.0, imposed=None, start=(0.0, 0.0, 1), states=False):
     """The loop's difference equations with the deterministic block figures, in the model's order."""
 
     def pole(gain, ratio):
@@ -52,21 +54,27 @@ def reference(cycles, dc=0.0, amplitude=0.0, frequency=0.0, fs=FS_L, gain1=0.0, 
     def step_gain(gain, ratio):
         return ratio if gain <= 0 else ratio / (1 + (1 + ratio) / gain)
 
-    g1 = g2 = g3 = vref = 0.4
+    vref = 0.4
     pole1, gain1_step = pole(gain1, g1), step_gain(gain1, g1)
     pole2, gain2_step = pole(gain2, g2 * (1 + g3)), step_gain(gain2, g2)
     half = 0.5 / fs
-    x1 = x2 = 0.0
-    y = 1.0
-    bits = []
+    x1, x2 = start[0], start[1]
+    y = 1.0 if start[2] else -1.0
+    bits, trace = [], []
     for n in range(cycles):
-        u = dc + amplitude * math.sin(2 * math.pi * frequency * n / fs)
-        x2 += settled(pole2 * x2 + gain2_step * (x1 - g3 * y * vref) - x2, tau2, slew2, half)
+        u = dc + amplitude * math.sin(2 * math.pi * frequency * n / fs) + offset1
+        x2 += settled(pole2 * x2 + gain2_step * (x1 + offset2 - g3 * y * vref) - x2, tau2, slew2, half)
         x2 = min(max(x2, low2), high2)
-        y = 1.0 if x2 - offset + 0.5 * hysteresis * y > 0 else -1.0
+        if imposed is None:
+            y = 1.0 if x2 - offset + 0.5 * hysteresis * y > 0 else -1.0
+        else:
+            y = 1.0 if imposed[n] else -1.0
         bits.append(1 if y > 0 else 0)
         x1 += settled(pole1 * x1 + gain1_step * (u - y * vref) - x1, tau1, slew1, half)
         x1 = min(max(x1, low1), high1)
+        trace.append((x1, x2))
+    if states:
+        return np.array(trace)
     return np.array(bits)
 
 
@@ -86,6 +94,61 @@ def test_block_figures_follow_the_reference(verilator, tmp_path):
     ideal = reference(4096, dc=0.05, amplitude=0.4 * 10 ** (-2 / 20), frequency=1000.0)
     assert np.array_equal(bits, expected)
     assert np.count_nonzero(expected != ideal) > 100
+
+
+def test_capacitor_ratios_reach_the_loop(verilator, tmp_path):
+    ratios = dict(g1=0.37, g2=0.43, g3=0.35)
+    bits = bits_of(verilator, tmp_path, cycles=4096, amplitude_dbfs=-3, frequency=1000.0, **ratios)
+    expected = reference(4096, amplitude=0.4 * 10 ** (-3 / 20), frequency=1000.0, **ratios)
+    assert np.array_equal(bits, expected)
+    assert not np.array_equal(bits, reference(4096, amplitude=0.4 * 10 ** (-3 / 20), frequency=1000.0))
+
+
+IMPOSED = np.random.default_rng(5).integers(0, 2, 224)
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    dict(NONIDEAL, g1=0.38, g2=0.41, g3=0.39, offset1=3e-4, offset2=-2e-4),
+])
+def test_imposed_bits_drive_the_states(verilator, tmp_path, figures):
+    start = (0.031, -0.052, 0)
+    x1, x2 = run.states(verilator, str(tmp_path), "L", IMPOSED, dc=0.1, start=start, overrides=figures)
+    expected = reference(224, dc=0.1, imposed=IMPOSED, start=start, states=True, **figures)
+    assert np.allclose(x1, expected[:, 0], rtol=0, atol=1e-8)
+    assert np.allclose(x2, expected[:, 1], rtol=0, atol=1e-8)
+    # the comparator is out of the loop: its offset changes nothing
+    shifted = run.states(verilator, str(tmp_path), "L", IMPOSED, dc=0.1, start=start,
+                         overrides=dict(figures, offset=0.3))
+    assert np.array_equal(shifted[1], x2)
+
+
+def test_noise_switch_silences_every_source(verilator, tmp_path):
+    noisy = dict(white=1e-12, flicker=1e-11, slope=0.9, sampled=1e-4, cs1=1e-12, kelvin=300.0)
+    quiet = run.states(verilator, str(tmp_path), "L", IMPOSED, overrides=dict(noisy, noise=0))
+    ideal = run.states(verilator, str(tmp_path), "L", IMPOSED)
+    loud = run.states(verilator, str(tmp_path), "L", IMPOSED, overrides=noisy)
+    assert np.array_equal(quiet[0], ideal[0]) and np.array_equal(quiet[1], ideal[1])
+    assert not np.array_equal(loud[0], ideal[0])
+
+
+def test_imposed_bits_that_run_short_fail(verilator, tmp_path, monkeypatch):
+    with pytest.raises(run.ModelError):
+        run.states(verilator, str(tmp_path), "L", [0, 1, 2])
+    with pytest.raises(run.ModelError):
+        run.states(verilator, str(tmp_path), "L", [1, 0], start=(0.0, float("nan"), 1))
+    # a file one bit short of the cycles asked for
+    real = subprocess.run
+
+    def short(command, **kwargs):
+        path = next(arg.split("=", 1)[1] for arg in command if arg.startswith("+bits="))
+        with open(path, "w") as handle:
+            handle.write("1" * 10 + "\n")
+        return real(command, **kwargs)
+
+    monkeypatch.setattr(run.subprocess, "run", short)
+    with pytest.raises(run.ModelError):
+        run.states(verilator, str(tmp_path), "L", [1] * 11)
 
 
 def test_settling_cases():

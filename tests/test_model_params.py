@@ -257,6 +257,7 @@ def test_trip_points_refuse_missing_trips():
 GOOD = {
     "temperature_c": 27.0,
     "cs1_f": 1e-12,
+    "ratios": {"g1": 0.3998, "g2": 0.3994, "g3": 0.4},
     "comparator": {"offset_v": 1e-5, "hysteresis_v": 0.0},
     "L": {
         "ota1": {"gain": 2500.0, "loop_crossover_hz": 4e6, "slew_v_per_s": 2.7e6, "swing_high_v": 1.4,
@@ -274,6 +275,7 @@ def test_plusargs_of_a_good_file():
     assert args["tau1"] == pytest.approx(1 / (2 * math.pi * 4e6))
     assert args["kelvin"] == pytest.approx(300.15)
     assert args["low2"] == -1.4
+    assert (args["g1"], args["g2"], args["g3"]) == (0.3998, 0.3994, 0.4)
 
 
 @pytest.mark.parametrize("path, value", [
@@ -282,6 +284,9 @@ def test_plusargs_of_a_good_file():
     (("cs1_f",), float("nan")),
     (("L", "ota2", "swing_low_v"), 0.3),
     (("L", "noise", "sampled_v"), -1e-5),
+    (("ratios", "g1"), None),
+    (("ratios", "g3"), "0.4"),
+    (("ratios", "g2"), 1.2),
 ])
 def test_plusargs_refuse_garbled_files(path, value):
     table = copy.deepcopy(GOOD)
@@ -322,3 +327,66 @@ def test_deck_log_is_judged(tmp_path, monkeypatch, log, refused):
             run()
     else:
         assert run() == log
+
+
+# capacitor ratios and the noise estimate from the benches' own decks
+
+RATIO_LOGS = {
+    "integrator1.sp": "16 steps: 0 undecided dac gates, 0 repeated bits, x1 after them 0.01 V\ng1 = 0.3998\n",
+    "integrator2.sp": "g2 = 0.3994\ng3 = 0.4001\n",
+}
+
+
+@pytest.fixture
+def benches(tmp_path, monkeypatch):
+    """A project root whose benches/ holds both ratio decks, with ngspice's log given by the test."""
+    (tmp_path / "benches").mkdir()
+    for deck in RATIO_LOGS:
+        (tmp_path / "benches" / deck).write_text(f"{deck} title\n.param mode=1\n.end\n")
+    monkeypatch.setattr(params, "ROOT", str(tmp_path))
+    logs = dict(RATIO_LOGS)
+
+    def fake_run(command, cwd, **kwargs):
+        return Finished(logs[command[-1]])
+
+    monkeypatch.setattr(params.subprocess, "run", fake_run)
+    return tmp_path, logs
+
+
+def test_ratios_known_answer(benches):
+    root, _ = benches
+    values = {"HEADER": "/h/header.spice", "NETLIST": "/n/cells.spice"}
+    assert params.ratios(str(root / "work"), values) == {"g1": 0.3998, "g2": 0.3994, "g3": 0.4001}
+    deck = (root / "work" / "integrator1" / "integrator1.sp").read_text().splitlines()
+    assert deck[:3] == ["integrator1.sp title", ".include /h/header.spice", ".include /n/cells.spice"]
+
+
+@pytest.mark.parametrize("deck, log, message", [
+    ("integrator1.sp", "no figure: the dac did not alternate\n", "printed g1 0 times"),
+    ("integrator2.sp", "g2 = 0.3994\n", "printed g3 0 times"),
+    ("integrator2.sp", "g2 = 0.3994\ng3 = nan\n", "not finite"),
+    ("integrator2.sp", "g2 = 0.3994\ng3 = 0.4001\ng3 = 0.4001\n", "2 times"),
+    ("integrator2.sp", "g2 = -0.4\ng3 = 0.4001\n", "out of range"),
+    ("integrator1.sp", "Note: Transient op started\ng1 = 0.3998\n", "fell back to a transient"),
+])
+def test_ratios_refuse_a_missing_or_garbled_figure(benches, deck, log, message):
+    root, logs = benches
+    logs[deck] = log
+    with pytest.raises(ParamsError, match=message):
+        params.ratios(str(root / "work"), {"HEADER": "h", "NETLIST": "n"})
+
+
+def test_ratios_fail_without_their_decks(benches):
+    root, _ = benches
+    (root / "benches" / "integrator2.sp").unlink()
+    with pytest.raises(ParamsError, match="benches/integrator2.sp is missing"):
+        params.ratios(str(root / "work"), {"HEADER": "h", "NETLIST": "n"})
+
+
+def test_bench_deck_sets_only_parameters_that_the_deck_leaves_open(benches):
+    root, _ = benches
+    (root / "benches" / "noise.sp").write_text("noise title\nvmodes modes 0 {mode*vdd}\n.end\n")
+    lines = params.bench_deck("noise.sp", "h.spice", "n.spice", {"mode": 0}).splitlines()
+    assert lines[:4] == ["noise title", ".include h.spice", ".include n.spice", ".param mode=0"]
+    with pytest.raises(ParamsError, match="sets mode itself"):
+        params.bench_deck("integrator1.sp", "h.spice", "n.spice", {"mode": 0})
