@@ -96,6 +96,28 @@ def offset_spread(folder):
     return values
 
 
+SEED_FIGURES = ("offset_mv", "offset_signed_mv", "cm_p1_mv", "cm_p2_mv")
+
+
+def seed_figures(folder, corner):
+    """Each mismatch sample's printed figures, from its own log, in seed order."""
+    table = []
+    for sample in range(1, SAMPLES + 1):
+        path = os.path.join(folder, "spec", "offset", f"{corner}_sample_{sample}", "run.log")
+        if not os.path.isfile(path):
+            raise CrossingError(f"no log at {path}")
+        with open(path) as handle:
+            text = handle.read()
+        row = []
+        for name in SEED_FIGURES:
+            found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise CrossingError(f"{path}: {name} printed {len(found)} times")
+            row.append(float(found[0]))
+        table.append(row)
+    return table
+
+
 def rst_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -165,6 +187,20 @@ def main():
                        f"{statistics.stdev(values):.3f}"])
     lines += ["Offset magnitude of the first integrator over the 20 seeds of the offset row, in mV.", ""]
     lines += rst_table(["Corner", "Least", "Greatest", "Mean", "Standard deviation"], spread)
+
+    for corner in MISMATCH_CORNERS:
+        try:
+            seeds = seed_figures(os.path.join(OUT, "mismatch", corner), corner)
+        except CrossingError as error:
+            missing.append(str(error))
+            continue
+        signed = [row[1] for row in seeds]
+        lines += [f"Each seed at {corner}, in mV: the offset's magnitude and sign, and OTA1's output common mode off VCM",
+                  "late in each phase (the mean over the phase's last tenth, the largest over cycles 37 to 41).",
+                  f"The signed offset has a mean of {statistics.mean(signed):.3f} mV and a standard deviation of "
+                  f"{statistics.stdev(signed):.3f} mV.", ""]
+        lines += rst_table(["Seed", "Offset", "Signed offset", "Phase 1 common mode", "Phase 2 common mode"],
+                           [[str(seed)] + [f"{value:.3f}" for value in row] for seed, row in enumerate(seeds, 1)])
 
     with open(REPORT, "w") as handle:
         handle.write("\n".join(lines))

@@ -30,7 +30,9 @@ EXTRACTED_CORE = "transistors, extracted first integrator and OTA1"
 SOURCES = {
     # whole modulator and the first integrator alone hold the extracted core
     "modulator": EXTRACTED_CORE,
+    "stress": EXTRACTED_CORE,
     "offset": EXTRACTED_CORE,
+    "integrator1": EXTRACTED_CORE,
     "model_match": "model against transistors, extracted first integrator and OTA1",
     # OTA1's own extraction inside the integrator's network
     "ota1_ac": "transistors, extracted OTA1",
@@ -38,6 +40,7 @@ SOURCES = {
     "model": "model, parameters from block simulations with extracted OTA1",
     # blocks that are not drawn
     "ota2_ac": "transistor schematic",
+    "integrator2": "transistor schematic",
     "switch": "transistor schematic",
     "timing": "transistor schematic",
     "decimator": "RTL in Icarus",
