@@ -164,13 +164,118 @@ Decimator
 Area
 ----
 
-The first integrator and OTA1 are drawn in Magic from the kit's device generators by ``layout/gwasd2.tcl``. The core's bounding box is 196.4 x 249.5 um (|core_area|), of which OTA1 takes 116.4 x 54.6 um (|ota1_area|). The decimator from the stock OpenROAD flow for sky130_fd_sc_hd has a cell area of |decimator_area|.
+The first integrator and OTA1 are drawn in Magic from the kit's device generators by ``layout/gwasd2.tcl``. The core's bounding box is 214.0 x 258.3 um (|core_area|), of which OTA1 takes 116.4 x 54.6 um (|ota1_area|). The decimator from the stock OpenROAD flow for sky130_fd_sc_hd has a cell area of |decimator_area|.
 
 .. figure:: core_layout.png
 
    The drawn first integrator, rendered from the GDS of ``make layout`` by ``doc/render_core.py`` (``make doc/core_layout.png``).
 
-The 8 Cs1 and 20 CI1 units form one 4 x 7 array with a point-symmetric pattern, so every group's centroid is the array's centre, inside a ring of 26 dummy units tied to vss. The top plates are tapped from metal 4 tabs up to metal 5 tracks, six for each summing node, which run down to OTA1's inputs. OTA1 sits below the array, turned so that its inputs and outputs face it. Its input pair is one row of (ABBA) x 6 two-finger units with a dummy at each end, in its own n-well tied to the tail. The PMOS mirror units, the folding sources with their replica, and both cascode groups are interleaved rows with dummies at the ends, inside guard rings.
+The 8 Cs1 and 20 CI1 units form one 4 x 7 array with a point-symmetric pattern, so every group's centroid is the array's centre, inside a ring of 26 dummy units tied to vss. The top plates are tapped from metal 4 tabs up to metal 5 tracks, six for each summing node, which run down to OTA1's inputs. The integrator's phase, DAC and reset lines run as one bundle around the array, with a vss shield between every two switching lines. OTA1 sits below the array, turned so that its inputs and outputs face it. Its input pair is one row of (ABBA) x 6 two-finger units with a dummy at each end, in its own n-well tied to the tail. The PMOS mirror units, the folding sources with their replica, and both cascode groups are interleaved rows with dummies at the ends, inside guard rings.
+
+Offset
+------
+
+The first integrator has no trim. Over the 20 mismatch seeds of the offset row at tt, on the extracted core, the signed input-referred offset has a mean of -0.09 mV and a standard deviation of 1.49 mV, and its largest magnitude is 3.01 mV (``signoff sim`` of the offset bench on commit 7654ff2). The worst magnitude of the CI run is in the results below. OTA1's output common mode stays within -5.6 to +1.5 mV of VCM late in phase 1 and within -8.0 to -1.2 mV late in phase 2 over the same seeds.
+
+The budget below takes the operating point at tt from ``.op`` on the schematic (gm of 88.4 uS for an input device, 26.9 uS for a PMOS source and 18.8 uS for a folding source) and the kit's lvt PMOS threshold mismatch constant of 13.89 mV um for these bins. The kit's combined models that the benches load draw with 10.89 mV um, so the simulated spread should come out about 1.28 times below the first column. The 20 seeds give 1.49 mV, above both columns. The standard deviation of 20 draws lies within 0.68 to 1.31 times the true one at 95 %, so the seeds put the true value between 1.13 and 2.18 mV, just above the 1.09 mV that the budget gives at the models' constant. The difference is not explained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - Sigma at 13.89 mV um
+     - Sigma at 10.89 mV um
+   * - input pair
+     - 240 um2 each
+     - 1.27 mV
+     - 0.99 mV
+   * - PMOS sources, through gm_ps / gm_p = 0.30
+     - 128 um2 each
+     - 0.53 mV
+     - 0.41 mV
+   * - NMOS folding sources, through gm_n / gm_p = 0.21
+     - 48 um2 each
+     - 0.15 mV
+     - 0.15 mV
+   * - switch charge injection
+     - p1 and p2 top-plate switches, about 0.14 fC into 1 pF
+     - 0.14 mV
+     - 0.11 mV
+   * - total
+     -
+     - 1.39 mV
+     - 1.09 mV
+
+The folding-source term uses the NMOS constant of 3.356 mV um. The kit also holds 7.356 mV um for other NMOS bins, which would raise that term to 0.32 mV.
+
+Overload and mode change
+------------------------
+
+An input beyond the full scale of 0.4 V differential overloads the loop. The bitstream then holds at all zeros or all ones, both integrators sit at their output limits, and once the overload lasts longer than three words the decimator reads -2^24 or +2^24 exactly. The loop leaves overload by itself when the input returns inside full scale, and it does not lock.
+
+``mode`` is meant to change together with the clock, on the first rising edge at the new rate, after the last cycle at the old rate has run whole. The decimator restarts its count on the change and holds ``valid`` low for the next three words.
+
+The stress testbench runs both events in one transient at each corner. After reset it holds +0.1 V in mode L for 32 cycles, -0.6 V for 48 cycles and -0.1 V for 80 cycles. It then changes to mode H, with the clock going from 256 kHz to 1.024 MHz, for 128 cycles at -0.1 V. The figures below come from one run a corner (``signoff sim`` on the shielded core, first integrator and OTA1 extracted). The results table gives those of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cycles from the return to -0.1 V to the start of the first 32-cycle window from which every window holds 11 to 13 ones
+     - ``overload_recovery``
+     - at most 40
+     - 31
+     - 24
+     - 29
+   * - 32 equal decisions in a row after the return
+     - ``overload_lock``
+     - none
+     - none
+     - none
+     - none
+   * - mode-H cycles until the output common mode of both OTAs stays within 50 mV of VCM
+     - ``mode_change_settle``
+     - at most 8
+     - 5
+     - 5
+     - 6
+   * - ones density over the last 96 mode-H cycles, off 0.375
+     - ``mode_change_density``
+     - at most 0.02
+     - 0
+     - 0
+     - 0
+   * - least distance of an integrator output from a rail in overload
+     - ``overload_rail_distance``
+     - none
+     - -0.101 V
+     - -0.078 V
+     - 0.016 V
+
+A negative rail distance is an edge spike past a rail at the start of a phase. Between edges the outputs sit within a few mV of the rails. After the return from overload the zeros run on for 21 to 23 cycles, and the windows then overshoot to 14 or 15 ones before they settle. At the change of mode OTA1's output common mode jumps by 0.20 to 0.46 V and falls back by about a third each cycle.
+
+Each word weighs the last 3R bits, so any step of the input spoils three words. The disturbance after a return from overload lasts at most 40 cycles, which is less than R, so one more word can be spoiled when the return falls late in a word period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Words to discard, mode L
+     - Words to discard, mode H
+   * - return from overload inside full scale
+     - 4 (4 ms)
+     - 4 (0.5 ms), not run in mode H
+   * - change from mode L to mode H
+     - none beyond the three with ``valid`` low
+     - the same
+
+The first valid word after a change of mode weighs only bits from R clocks after the change onward, far beyond the 8 cycles in which the common mode settles. Overload in mode H, a positive overload and a change from mode H to mode L are not judged by any row. One run at tt with the overload at +0.6 V and the return to +0.1 V gave a recovery of 26 cycles and no lock.
 
 Power
 -----
@@ -229,9 +334,6 @@ The table gives the worst figure of each row. Typical figures at tt that it does
    * - input noise estimate
      - 14.3 uV
      - 17.2 uV
-   * - first-integrator offset, standard deviation of the magnitude over 20 seeds
-     - 0.83 mV
-     -
 
 In that run the mode-L noise estimate at tt is made of 10.1 uV in-band OTA noise, 8.0 uV kT/C and 6.3 uV sampled wideband noise of the summing nodes. The in-band OTA term alone keeps the stretch goal of 10 uV out of reach without chopping.
 
@@ -271,7 +373,7 @@ The noise figures are estimates. ngspice has no periodic noise analysis and its 
 
 Only the first integrator and OTA1 are drawn, and their extraction holds capacitance only. OTA2, the second integrator, the comparator, the clock generator and the bias block are simulated from their schematics with estimated wire loads. The decimator's GDS comes from the stock flow, but there is no chip-level layout that places it beside the modulator.
 
-The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model's agreement with the transistors is checked on the ones density at -0.2, 0 and +0.2 V in mode L (row ``model_match``).
+The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model takes G1, G2 and G3 from the integrator gain benches and its OTA, noise and comparator figures from block simulations at the same corner. It is checked against the transistors in three ways. The ones density at -0.2, 0 and +0.2 V in mode L must agree (row ``model_match``). Driven by each of those transistor runs' own bits, its x1 and x2 must follow the transistors' within 1 mV rms over cycles 33 to 256 (rows ``model_state`` and ``model_state_step``), with one fitted input offset per integrator and its noise off. Its in-band noise, from its own bitstream with and without its noise sources, must lie within 1 dB of the noise estimate (rows ``model_noise_l`` and ``model_noise_h``). The state rows hardly see OTA1's DC gain, whose mean leak the fitted offset takes up, and a model without its sampled wideband noise term would still pass the noise rows at -0.96 dB.
 
 Every item that is open in ``signoff/pending`` is listed below with its best figure in the run of the results table.
 

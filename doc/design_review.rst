@@ -186,3 +186,48 @@ Review of the plan for the drawn core, the model and the decimator
      - serious
      - Every whole-modulator transient holds a ``d_cosim`` (Icarus) instance of gwasd2_sinc3 on ``bit``, held by ``rst``, behind bridges with 1 ns delays. The measurement compares every word that it puts out, valid or not, with the numpy reference run on that transient's own bits, and needs at least one word in the run (one in mode L, two in mode H).
      - project row ``decimator_word_errors`` (0, density runs, every corner) and ``tests/test_modulator_cosim.py``
+
+Review of the signed-off design
+-------------------------------
+
+These cases were found by reading the netlists, benches, layout script and model of commit 537abdc, and by transistor runs of overload, recovery and a mode change on the same commit. None of them failed a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - With 20 mismatch seeds at ff_hot, OTA1's output common mode on the extracted core spread from 0.847 to 0.938 V late in phase 1, against 0.891 to 0.905 V on the schematic. Rerun with Gear integration and phase-window means, seed 10 still read -22.8 mV, outside the 20 mV band. Removing couplings from copies of the extraction showed the cause in the clock lines, which ran 0.4 um apart with up to 56 fF between neighbours, and not on ``cmfb``, ``vbref`` or the sense capacitors' plates.
+     - eats margin
+     - A vss shield runs between every two switching lines of the first integrator, which cuts the coupling between clock lines from 502 to 143 fF. The offset deck integrates with Gear and prints the common mode of each phase as the mean over its last tenth. The 20 seeds at ff_hot now give -7.2 to +1.3 mV (phase 1) and -8.8 to -1.1 mV (phase 2), as on the schematic.
+     - project rows ``ota1_cm_phase1`` and ``ota1_cm_phase2`` of ``gwasd2_integrator1.toml`` (20 seeds, tt and ff_hot) and the per-seed table of ``doc/crossings.rst``
+   * - 22
+     - The schematic drew the input pair as 48 fingers of 5 um and the tail with 8 um fingers, while the layout has 24 of 10 um and 16 um fingers. The lvt PMOS bins split at 7 um, so schematic figures came from another model card, and LVS compares only merged widths.
+     - misleading
+     - Every device of both drawn cells carries the drawn finger count and width in its schematic, with junction geometry to match. At ff_hot in mode L the schematic's OTA1 gain moved from 67.37 to 67.46 dB, which equals the extracted figure, and the 20 schematic offset seeds moved by under 0.1 mV.
+     - ``ota1_ac`` and ``offset`` at ff_hot with ``--schematic`` (``signoff sim``), LVS of ``gwasd2_integrator1.toml``
+   * - 23
+     - ``model_match`` compared only the DC ones density, which charge balance fixes at 0.5 + vin / 0.8 whatever the model's gains, OTA figures, noise and comparator offset are. A model with G1 at 0.38 or with its noise switched off passed. The plan took the extracted wiring across CI1 (121 fF) to lower G1 to about 0.38, but the extraction also holds 49 fF across Cs1, and the block deck gives G1 = 0.3995.
+     - misleading
+     - G1, G2 and G3 come from the integrator gain benches at the bench's corner. ``model_match`` also drives the model's state equations with each transistor run's own bits and compares x1 and x2 where the next stage takes them, over cycles 33 to 256, from the transistor's states at the end of cycle 32 and with one fitted input offset per integrator. The model bench compares the model's in-band noise, taken from its own bitstream with and without its noise sources, with the noise deck's estimate.
+     - project rows ``model_state``, ``model_state_step``, ``model_noise_l``, ``model_noise_h``, ``g1``, ``g2`` and ``g3``, and ``tests/test_model_match.py`` and ``tests/test_model_bench.py``, in which G1 at 0.38, G2 or G3 5 % low, OTA1's gain a 33rd, the kT/C term removed or the flicker power four times fail
+   * - 24
+     - The datasheet's 0.83 mV was the standard deviation of the offset's magnitude, which understates sigma. The budget used 10.9 mV um and left out the PMOS sources.
+     - misleading
+     - The offset deck prints the signed offset beside its magnitude. Over the 20 seeds at tt the signed offset has a mean of -0.09 mV and a standard deviation of 1.49 mV. The budget is restated in the datasheet with 13.89 mV um and the PMOS sources.
+     - offset bench, datasheet section Offset
+   * - 25
+     - No transistor run went past ±0.3 V or changed mode while running. At -0.6 V both integrators pin at the rails, with edges up to 0.10 V past them, and the zeros run on for 21 to 23 cycles after the return to -0.1 V. A change from mode L to mode H lifts OTA1's output common mode by 0.20 to 0.46 V, outside the 50 mV band for 5 to 6 cycles.
+     - eats margin
+     - The stress bench runs overload, recovery and the change to mode H, with its own clock, in one transient of 288 cycles a corner. The datasheet states how many decimator words to discard after each event.
+     - project rows ``overload_recovery``, ``overload_lock``, ``mode_change_settle``, ``mode_change_density`` and the printed ``overload_rail_distance`` (every corner), and ``tests/test_stress.py``
+   * - 26
+     - The C_I3 fault reran two 256-cycle transients (about 7 minutes) at the end of CI while six cores idled.
+     - CI time
+     - A bench of the second integrator alone, with real clock, bias and a comparator driving the DAC gates, prints G2 and G3 from 16 steps with the DAC alternating, in about 40 s. The fault reads G3 = -0.40 there. The whole-modulator transient's timepoints are counted by region of the cycle in the README, with three attempts to cut them.
+     - project row ``g3`` (0.38 to 0.42, every corner) and fault ``ci3_sign``

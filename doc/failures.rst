@@ -25,7 +25,10 @@ OTA2 output common mode 28 mV low through phase 1
    The Castello refresh switches were unit transmission gates with a 4 um PMOS. At the fall of p2 they left their channel charge on ``cmfb``, where the sense capacitors are less than half of the node's capacitance. The switches on the reference and control side are now minimum transmission gates, and the phase-1 sag is about 4 mV. OTA1 still shows a sag of about 17 mV in phase 1 against 5 mV in phase 2, which no row reaches because the common mode is judged late in phase 2.
 
 First-integrator common mode 110 mV low in phase 1 at ff_hot with mismatch
-   The 20 offset seeds at ff_hot on the extracted core gave no figure for 3 seeds, because OTA1's output common mode sat 0.784 to 0.790 V late in phase 1 (0.829 V late in phase 2 in one of them), outside the deck's 0.1 V window. OTA1's refresh switches on the reference and control side were still unit transmission gates, as OTA2's had been. They are now minimum gates in the schematic and the layout. On the schematic the same 20 seeds at ff_hot moved the phase-1 common mode from 0.877 to 0.904 V before to 0.891 to 0.905 V after. On the extracted core every seed now gives a figure (at most 2.49 mV), but the phase-1 common mode still spreads from 0.847 to 0.938 V, seven times the schematic's spread. The cause in the layout is not found yet and is listed in ``signoff/pending``.
+   The 20 offset seeds at ff_hot on the extracted core gave no figure for 3 seeds, because OTA1's output common mode sat 0.784 to 0.790 V late in phase 1 (0.829 V late in phase 2 in one of them), outside the deck's 0.1 V window. OTA1's refresh switches on the reference and control side were still unit transmission gates, as OTA2's had been. They are now minimum gates in the schematic and the layout. On the schematic the same 20 seeds at ff_hot moved the phase-1 common mode from 0.877 to 0.904 V before to 0.891 to 0.905 V after. On the extracted core every seed now gives a figure (at most 2.49 mV), but the phase-1 common mode still spreads from 0.847 to 0.938 V, seven times the schematic's spread. The next entry gives the cause.
+
+First-integrator common mode 23 mV off under mismatch from coupled clock lines
+   Rerun with Gear integration and the mean over each phase's last tenth, the 20 seeds at ff_hot on the extracted core still gave -22.8 to +12.9 mV late in phase 1 against -6.7 to +1.3 mV on the schematic. Removing couplings from copies of the extracted netlist for the worst seed left it at -22 mV with every coupling of ``cmfb``, ``vbref`` and the outputs to the phase lines removed, and brought it to -2.3 mV with only p1 to p1b and p2 to p2b removed (53 and 56 fF). The integrator's control lines ran as one bundle of tracks 0.4 um apart. The CMFB refresh capacitors take about 5 fC of switch charge at each phase edge, and how that charge divides depends on the complementary gate edges, which the coupling moved. A vss shield now runs between every two switching lines, which cuts the coupling between clock lines from 502 to 143 fF in all, and the same seeds give -7.2 to +1.3 mV. The core grew from 48,999 to 55,273 um2.
 
 KLU solver changed decisions
    ``.options klu`` beside ``method=gear`` ran the schematic modulator (+0.2 V, mode H, 256 cycles, six runs at once) in 218 to 224 s against 265 to 268 s with the default solver. The bitstreams agreed at tt, but 20 of 256 decisions differed at ss_cold and 14 at ff_hot, and settle_cycles at tt and headroom at ff_hot moved. A small solver difference is enough to move the loop onto another, equally valid, pattern at a DC input, so the figures would depend on the solver. The deck keeps the default solver.
@@ -81,8 +84,26 @@ Unit switch of 9.0 kohm at ss_cold
 Integrators
 -----------
 
+G1 unchanged by the wiring across CI1
+   The extraction holds 121 fF across CI1 (``outp`` to ``sumn``), which alone would take G1 to 0.382. It also holds 49 fF across Cs1 (``topp`` to ``botp``) in nearly the same proportion, and the first integrator's gain bench gives G1 = 0.3995 at every corner. A straight-line fit to the states of the whole-modulator run at tt gives 0.3998.
+
 DAC switch charge on the summing node in the offset bench
    The first offset bench opened its DAC gates before p2 ended, so the DAC switches' charge injection landed on the summing nodes and gave errors of about 1.2 mV a step. The bench gates now open after p2d rises and close between the fall of p2d and the rise of p1, as the comparator's gating does.
+
+DAC comparator of the second-integrator bench decided 20 mV wrongly
+   The gain benches drive the DAC gates from a real comparator that decides a square wave of 20 mV at fs/2. In the first version of ``benches/integrator2.sp`` its inputs had only the 1 kohm sources behind them, and at ff_hot it decided the second and third cycles after reset against the square wave, so the bits did not alternate and the deck gave no figure. The StrongARM's kick at evaluation moved its own inputs. The inputs now carry 0.4 pF each, as the second integrator's hold capacitors give the loop's comparator, and every corner decides every cycle correctly.
+
+First steps after reset twice their size in mode L
+   In mode L at tt the first integrator's first five steps after reset alternated between the expected G1 (vin - y Vr) and about twice that, and the steps were regular from the seventh on. Mode H showed nothing of this. The gain benches start their 16 steps at the end of cycle 10. The cause was not looked into further, and the locked start-up row, which counts the common mode from adverse CMFB charge, is met with 10 cycles at worst.
+
+Model
+-----
+
+State comparison swamped by integrated offsets
+   Driven by a transistor run's own bits, the model's x2 differed from the transistor's by 150 to 190 mV rms at tt, because an input error of about 0.1 mV integrates to about 20 mV in x1 and near 1 V in x2 over 224 cycles. Fitting the first integrator's offset alone left 1.9 to 4.4 mV, since the 0.5 % difference between the gain benches' G2 and G3 and the loop's integrates in x2. One input offset is now fitted for each integrator. A constant offset can't absorb a wrong gain, which scales every step, so G1 at 0.38 still reads 9.9 mV against 0.46 mV.
+
+Model noise in the state comparison
+   With its noise sources on, the model's random walk alone gave 4.46 mV rms between model and transistors, ten times the noiseless figure. The transistor transient has no noise, so the comparison runs the model with its noise off, and the noise is judged separately against the noise estimate.
 
 Layout
 ------

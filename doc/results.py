@@ -37,7 +37,7 @@ SOURCES = {
     # OTA1's own extraction inside the integrator's network
     "ota1_ac": "transistors, extracted OTA1",
     "noise": "transistors, extracted OTA1 (estimate)",
-    "model": "model, parameters from block simulations with extracted OTA1",
+    "model": "model, parameters from block simulations with the extracted first integrator and OTA1",
     # blocks that are not drawn
     "ota2_ac": "transistor schematic",
     "integrator2": "transistor schematic",

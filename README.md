@@ -79,7 +79,7 @@ The figures come from CI's `.ci/run` of commit f98169c (2026-12-23, 44 min 43 s 
 
 A source named "extracted" means that the bench simulates the Magic extraction of the drawn first integrator and OTA1 (capacitance only), with every other block on its transistor schematic and estimated wire loads. The OTA1 and noise rows simulate OTA1's own extraction inside a fixture of the integrator's network of unit capacitors and switches, which carries the core's extracted summing-node and output wiring (`benches/core_wiring.sp`). The model rows come from the real-number model, whose parameters are taken from block simulations at the same corner. The noise figures are estimates from `.noise` plus kT/C. `make results COMMIT=... DATE=... WALL=...` writes the table above and `doc/results.rst` from CI's two `report.json` files, and `make plots` writes the datasheet's plots from the same run.
 
-Each planted fault must fail its own row: `ci3_sign` the x2 swing row, `folding_slip` the mode-L SNDR row at ff_hot, `comb_delay` the decimator row, and `array_unit` LVS of the core. In the CI run above all four were caught: x2 swing read 0.991 V with the C_I3 sign fault, the mode-L SNDR at ff_hot read 69.49 dB with the folding-source slip, the decimator bench counted 838 failures with the comb delay, and LVS refused the array-unit fault. The corner crossings and the mismatch spread at ss_cold and ff_hot are in `doc/crossings.rst` (`make crossings`, run once on commit 49a3128 with the extracted core). Every row that applies is met at the five crossings. OTA2's DC gain, which no row bounds, falls to 59.0 dB in mode L at ff and 85 C, and the 20 offset seeds give at most 3.06 mV at ss_cold and 2.49 mV at ff_hot. Everything that is not built or not met is listed in `signoff/pending`.
+Each planted fault must fail its own row: `ci3_sign` the G3 row of the second-integrator gain bench, `folding_slip` the mode-L SNDR row at ff_hot, `comb_delay` the decimator row, and `array_unit` LVS of the core. The corner crossings and the mismatch spread at ss_cold and ff_hot are in `doc/crossings.rst` (`make crossings`, run once on commit 01954bf with the shielded core extracted). Every row that applies is met at the five crossings. OTA2's DC gain, which no row bounds, falls to 59.0 dB in mode L at ff, -20 C and 1.89 V. The 20 offset seeds give at most 3.06 mV at ss_cold and 2.95 mV at ff_hot, and OTA1's output common mode stays within -9.7 to +1.3 mV of VCM late in either phase over both sets. Everything that is not built or not met is listed in `signoff/pending`.
 
 ## Use
 
@@ -94,7 +94,7 @@ Two commands do all the set-up on a fresh machine:
 | `make crossings` | runs each block's shortest bench at the five corner crossings and the 20-seed offset at ss_cold and ff_hot, and writes `doc/crossings.rst` (about 25 minutes on 8 cores, outside CI) |
 | `make doc/core_layout.png` | renders the drawn core for the datasheet |
 | `make rtl` | compiles gwasd2_sinc3 with Icarus for the `d_cosim` instance in the modulator deck (every target above builds it too) |
-| `make model` | runs the model bench at tt: block simulations, then the amplitude sweep in both modes (about 2.5 minutes) |
+| `make model` | runs the model bench at tt: the integrator gain benches and block simulations, the amplitude sweep in both modes, and the noise comparison (about 4.5 minutes) |
 | `make bits` | runs the model bench at tt and writes the model bitstreams in `tests/cases/` that the decimator bench reads |
 | `make decimator` | runs the decimator bench (Icarus against the numpy reference) into `build/decimator` |
 | `make flow` | runs the decimator through the OpenROAD flow for sky130hd into `build/flow` (about 2.5 minutes) |
@@ -109,8 +109,8 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, I
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits on the SKY130 kit |
 | `layout/` | the Magic script that draws the first integrator and OTA1 from the kit's device generators, and its common procedures |
-| `benches/` | ngspice testbenches, one for each bench of `signoff/gwasd2.toml`, and the integrator networks that the small-signal decks share |
-| `measure/` | the measurements: the whole-modulator transient and its decimator words, SNDR, the numpy reference of the decimator with its bench, the flow's reports, and the core-wiring extraction |
+| `benches/` | ngspice testbenches, one for each bench of `signoff/gwasd2.toml` (among them the stress transient and the two integrator gain benches), and the integrator networks that the small-signal decks share |
+| `measure/` | the measurements: the whole-modulator transient and its decimator words, the stress transient, SNDR, the numpy reference of the decimator with its bench, the flow's reports, and the core-wiring extraction |
 | `model/` | the real-number SystemVerilog model of the loop, the script that takes its parameters from block simulations, its driver, and the model and model_match benches |
 | `rtl/` | the sinc3 decimator in SystemVerilog and its self-checking Icarus bench |
 | `flow/` | the decimator's OpenROAD flow script, `config.mk` and SDC |
@@ -133,5 +133,41 @@ The clean-clone `.ci/run` of commit f98169c took 44 min 43 s on 8 cores, with an
 The model runs in Verilator. One record of 2^20 cycles takes 1.3 s after an 8.6 s compile on one core, against 54 to 59 s in Icarus with the same bits (measured once each while the model was built, with other work on the machine).
 
 One whole-modulator transient is over the 5-minute budget at tt, so the run time stays in `signoff/pending`. With one other run on the machine it took 482 s at tt in mode H, and 463 s without the decimator's `d_cosim` instance, so the decimator costs about 4 %. The same transients took 372 to 398 s in the CI run of commit 6992165, eight at once, with the same extracted core and no decimator in the deck. Since the deck without the decimator takes 463 s here, most of that difference lies in the machine, not in the deck.
+
+### Cost of the rows added with the stress bench, the gain benches and the model checks
+
+| Rows | Runs added to CI | Cost, measured outside CI |
+|---|---|---|
+| `overload_recovery`, `overload_lock`, `mode_change_settle`, `mode_change_density`, `overload_rail_distance` | one stress transient of 288 cycles a corner | 578 to 620 s each, two at once with other work |
+| `g1` | the first integrator's gain bench, 32 cycles of mode H, once a corner | about 45 s each |
+| `g2`, `g3` | the second integrator's gain bench, once a corner, and again for the `ci3_sign` fault | about 30 s each |
+| `model_state`, `model_state_step` | none; the model runs on the bits of model_match's own transients | about 2 s of fitting |
+| `model_noise_l`, `model_noise_h` | the noise deck in both modes and four model records inside the model bench | about 29 s a corner, and 81 s for the gain benches that the model bench now runs |
+| `ota1_cm_phase1`, `ota1_cm_phase2` | 20 offset seeds at ff_hot in `gwasd2_integrator1.toml`; those at tt are the offset row's | about 67 s a seed, 9 min 16 s on three cores |
+
+### Where a transient spends its timepoints
+
+The whole-modulator transient at mode L, +0.2 V, was run with `rusage all` at the three corners on the core as drawn at 537abdc (copies of the deck outside the project, three at once with other work on the machine). At tt it made 118,592 timepoints, of which 28,241 were rejected, and 480,964 Newton iterations, with 398 s of 633 s in device loading, 94 s in factoring and 35 s in solving. The other corners differ by under 2 %. The accepted timepoints of all 256 cycles, and for cycles 200 to 207 the timepoints, rejections and iterations between `stop when` breakpoints at each region's edges, fall as follows at tt.
+
+| Region of the cycle | Accepted points | Timepoints, cycles 200 to 207 | Rejected | Iterations |
+|---|---|---|---|---|
+| 60 ns after the clock rise: p2 and p2d fall, p1 and p1d rise, C_I2 and C_I3 dump into C_F2 | 115 | 171 | 52 (49 %) | 784 (42 %) |
+| phase 1 after that | 53 | 53 | 0 | 119 (6 %) |
+| 15 ns after the clock fall: p1 falls and the comparator decides | 107 | 142 | 45 (42 %) | 692 (37 %) |
+| 15 to 60 ns after the fall: p2 and p2d rise, the DAC switches | 17 | 43 | 8 (8 %) | 163 (9 %) |
+| phase 2 after that | 54 | 55 | 1 | 125 (7 %) |
+| a cycle in all | 346 | 464 | 106 | 1,883 |
+
+Most points lie within 15 ns of a clock edge, where the clock generator's gates switch in sequence and the comparator regenerates. The phase bodies hold about 54 points each, which is the step limit of a hundredth of a period, and they cost few iterations. The breakpoints moved the run by 148 timepoints in all and moved no decision. At ss_cold the comparator's decision spreads into the 15 to 60 ns region (49 accepted points a cycle there).
+
+Three attempts were made to cut the count without moving any decision, each at the three corners against the runs above:
+
+| Attempt | Timepoints at tt | Iterations at tt | Decisions moved (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| step limit of a 25th of a period | -15 % | -7 % | 77, 0, 107 |
+| `.options itl4=30` (Newton iterations per timepoint, from 10) | unchanged | unchanged | 0, 0, 0 |
+| `.options abstol=1e-10` (from 1e-12 A) | -0.6 % | -0.6 % | 38, 108, 105 |
+
+The iteration limit changed no count at all, so the rejections are truncation-error rejections at the edges, not failed Newton solves. The looser step limit and current tolerance both moved the loop onto another, equally valid pattern of decisions, as KLU did, so neither is kept. The deck stays as it was, and the run time stays in `signoff/pending`.
 
 The time goes into the comparator's regeneration and the clock edges. A maximum step of a fortieth of a clock period in place of a hundredth saved about 5 %, and the print step saved nothing. Trapezoidal integration ran the first-cut blocks in about 3.5 minutes but flipped comparator decisions of up to 0.19 V, and with Gear integration a looser reltol (2e-3) or vntol (10 uV) brought wrong decisions back, so the deck keeps Gear at the default tolerances. ngspice's KLU solver was measured on full 256-cycle runs at the three corners (+0.2 V, mode H). On the schematic it saved about 17 % but changed 20 of 256 decisions at ss_cold and 14 at ff_hot. With the extracted core it saved nothing clear under load and changed 14 decisions at tt and 4 at ss_cold. It is not used, because the figures would then depend on the solver.
