@@ -102,6 +102,9 @@ Model
 State comparison swamped by integrated offsets
    Driven by a transistor run's own bits, the model's x2 differed from the transistor's by 150 to 190 mV rms at tt, because an input error of about 0.1 mV integrates to about 20 mV in x1 and near 1 V in x2 over 224 cycles. Fitting the first integrator's offset alone left 1.9 to 4.4 mV, since the 0.5 % difference between the gain benches' G2 and G3 and the loop's integrates in x2. One input offset is now fitted for each integrator. A constant offset can't absorb a wrong gain, which scales every step, so G1 at 0.38 still reads 9.9 mV against 0.46 mV.
 
+Model bench out of time in CI
+   The first clean-clone CI run of the model bench with the gain benches and the noise comparison (commit 6a50087) took 8.9 minutes at tt and 9.4 at ss_cold, beside seven whole-modulator transients, and was stopped at its 10-minute time-out at ff_hot while writing its last noise record. Every model row at ff_hot gave no value, and the folding-source fault could not be judged. The block simulations alone took about 5 minutes there against under 3 outside CI. The bench's time-out is now 20 minutes.
+
 Model noise in the state comparison
    With its noise sources on, the model's random walk alone gave 4.46 mV rms between model and transistors, ten times the noiseless figure. The transistor transient has no noise, so the comparison runs the model with its noise off, and the noise is judged separately against the noise estimate.
 
