@@ -314,7 +314,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high) and ff_hot 
 .. include:: results.rst
    :end-before: .. open items
 
-The table gives the worst figure of each row. Typical figures at tt that it does not give come from the clean-clone CI run of commit f98169c, with the first integrator and OTA1 extracted.
+The table gives the worst figure of each row. Typical figures at tt that it does not give come from the clean-clone CI run of commit 8722237, with the first integrator and OTA1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +344,7 @@ The plots below are written by ``doc/plots.py`` (``make plots``) from the build 
 
 .. figure:: model_spectrum.png
 
-   Model output spectrum at the peak of the amplitude sweep, mode L and mode H, at tt, CI run of |run|. The model takes its parameters from block simulations at tt with OTA1 extracted. Window and scaling are those of the SNDR measurement (4-term Blackman-Harris over 2^20 bits, 0 dBFS for a full-scale sine), and the shaded band is the band that it counts.
+   Model output spectrum at the peak of the amplitude sweep, mode L and mode H, at tt, CI run of |run|. The model takes its parameters from block simulations at tt with the first integrator and OTA1 extracted. Window and scaling are those of the SNDR measurement (4-term Blackman-Harris over 2^20 bits, 0 dBFS for a full-scale sine), and the shaded band is the band that it counts.
 
 .. figure:: model_sndr_sweep.png
 
