@@ -66,7 +66,7 @@ cbit bit 0 10f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(dp) v(dn) v(vdd) v(mode_src)
+save v(x1p) v(x1n) v(dp) v(dn) v(p1) v(p2) v(vdd) v(mode_src)
 run
 
 * cycle k starts at the rising clock edge of (k + 4.5) periods; phase 2 is the clock's low half
@@ -84,21 +84,29 @@ let first = 16.5
 let sumdy = 0
 let undecided = 0
 let repeats = 0
+let unread = 0
 let yprev = 0
 let k = 0
-let xnow = 0
-let xnext = 0
-let dpv = 0
-let dnv = 0
+let xnow = 1e9
 let xdiff = v(x1p) - v(x1n)
 let tnow = (first - 1) * tclk - 5e-9
 meas tran xnow find xdiff at=$&tnow
+if abs(xnow) > 1
+  let unread = unread + 1
+end
+* a failed meas keeps its old value, so each starts from one that no run gives
 while k < steps
   let tmid = (first - 0.5 + k) * tclk + tclk / 4
   let tnext = (first + k) * tclk - 5e-9
+  let dpv = -1
+  let dnv = -1
+  let xnext = 1e9
   meas tran dpv find v(dp) at=$&tmid
   meas tran dnv find v(dn) at=$&tmid
   meas tran xnext find xdiff at=$&tnext
+  if abs(xnext) > 1
+    let unread = unread + 1
+  end
   let y = 0
   if dpv > 0.9 * vdd0
     if dnv < 0.1 * vdd0
@@ -125,14 +133,24 @@ end
 * the step is G1 (vin - y Vr), so with y alternating the input drops out of the sum
 let g1 = -sumdy / (steps * vr)
 echo "$&steps steps: $&undecided undecided dac gates, $&repeats repeated bits, x1 after them $&xnow V"
-if undecided = 0
-  if repeats = 0
-    echo "g1 = $&g1"
-  else
-    echo "no figure: the dac did not alternate"
-  end
-else
+* a transient fallback of the operating point would leave the clock undecided at time zero
+if v(p1)[0] > 0.1 * vdd0
+  let unread = unread + 1
+end
+if v(p2)[0] < 0.9 * vdd0
+  let unread = unread + 1
+end
+if unread > 0
+  echo "no figure: a state was not read or the clock started undecided"
+end
+if undecided > 0
   echo "no figure: a dac gate was not decided in phase 2"
+end
+if repeats > 0
+  echo "no figure: the dac did not alternate"
+end
+if unread + undecided + repeats = 0
+  echo "g1 = $&g1"
 end
 .endc
 .end

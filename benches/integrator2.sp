@@ -67,7 +67,7 @@ clbit lbit 0 10f
 
 .control
 set num_threads=1
-save v(x2p) v(x2n) v(dp) v(dn) v(vdd) v(mode_src) v(x1p_src) v(x1n_src)
+save v(x2p) v(x2n) v(dp) v(dn) v(p1) v(p2) v(vdd) v(mode_src) v(x1p_src) v(x1n_src)
 run
 
 * cycle k starts at the rising clock edge of (k + 4.5) periods; phase 1 is the clock's high half
@@ -87,21 +87,29 @@ let sumdy = 0
 let sumd = 0
 let undecided = 0
 let repeats = 0
+let unread = 0
 let yprev = 0
 let k = 0
-let xnow = 0
-let xnext = 0
-let dpv = 0
-let dnv = 0
+let xnow = 1e9
 let xdiff = v(x2p) - v(x2n)
 let tnow = (first - 1) * tclk - 5e-9
 meas tran xnow find xdiff at=$&tnow
+if abs(xnow) > 1
+  let unread = unread + 1
+end
+* a failed meas keeps its old value, so each starts from one that no run gives
 while k < steps
   let tmid = (first - 1 + k) * tclk + tclk / 4
   let tnext = (first + k) * tclk - 5e-9
+  let dpv = -1
+  let dnv = -1
+  let xnext = 1e9
   meas tran dpv find v(dp) at=$&tmid
   meas tran dnv find v(dn) at=$&tmid
   meas tran xnext find xdiff at=$&tnext
+  if abs(xnext) > 1
+    let unread = unread + 1
+  end
   let y = 0
   if dpv > 0.9 * vdd0
     if dnv < 0.1 * vdd0
@@ -130,15 +138,25 @@ end
 let g2 = sumd / (steps * x1in)
 let g3 = -sumdy / (steps * vr * g2)
 echo "$&steps steps: $&undecided undecided dac gates, $&repeats repeated bits, x2 after them $&xnow V"
-if undecided = 0
-  if repeats = 0
-    echo "g2 = $&g2"
-    echo "g3 = $&g3"
-  else
-    echo "no figure: the dac did not alternate"
-  end
-else
+* a transient fallback of the operating point would leave the clock undecided at time zero
+if v(p1)[0] > 0.1 * vdd0
+  let unread = unread + 1
+end
+if v(p2)[0] < 0.9 * vdd0
+  let unread = unread + 1
+end
+if unread > 0
+  echo "no figure: a state was not read or the clock started undecided"
+end
+if undecided > 0
   echo "no figure: a dac gate was not decided in phase 2"
+end
+if repeats > 0
+  echo "no figure: the dac did not alternate"
+end
+if unread + undecided + repeats = 0
+  echo "g2 = $&g2"
+  echo "g3 = $&g3"
 end
 .endc
 .end
