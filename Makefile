@@ -5,7 +5,7 @@ VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
-.PHONY: all setup build layout rtl wiring crossings flow run test signoff lock clean decimator model bits results plots
+.PHONY: all setup build layout merged rtl wiring crossings cost-study flow run test signoff lock clean decimator model bits results plots cost
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -14,7 +14,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore --disable-pip-version-check -r requirements.txt
 
-build: setup layout rtl
+build: setup layout merged rtl
 	$(PYTHON) -m compileall -q measure
 
 layout:
@@ -27,8 +27,15 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/gwasd2_sinc3.vvp rtl/gwasd2_sinc3.sv
 
-wiring: layout
-	signoff extract signoff/gwasd2_integrator1.toml gwasd2_integrator1 gwasd2_ota1
+# magic's extraction of the drawn cells with the parallel fingers of each device merged, which both
+# configurations simulate; their [vars] are emptied here so that signoff extract writes magic's own
+DRAWN := gwasd2_integrator1 gwasd2_ota1
+merged: layout
+	rm -rf build/merged build/extracted
+	signoff extract $(foreach cell,$(DRAWN),-D merged_$(cell:gwasd2_%=%)=) signoff/gwasd2_integrator1.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+wiring: merged
 	$(PYTHON) -m measure.core_wiring
 
 doc/core_layout.png: layout
@@ -38,11 +45,19 @@ doc/core_layout.png: layout
 results:
 	$(PYTHON) doc/results.py --commit "$(COMMIT)" --date "$(DATE)" --wall "$(WALL)"
 
+# the README's cost table, from the same run, as in make cost COMMIT=8b2e18c WALL="43 min 52 s"
+cost:
+	$(PYTHON) doc/cost.py --commit "$(COMMIT)" --wall "$(WALL)"
+
 plots: setup
 	$(PYTHON) doc/plots.py build/signoff/gwasd2
 
 crossings: build
 	$(PYTHON) crossings/crossings.py
+
+# merged fingers and solver settings on the loop opened at the dac gates, outside CI
+cost-study: build
+	$(PYTHON) -m study.cost
 
 flow:
 	rm -rf build/flow
