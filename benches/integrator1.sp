@@ -68,6 +68,8 @@ cbit bit 0 10f
 set num_threads=1
 save v(x1p) v(x1n) v(dp) v(dn) v(p1) v(p2) v(vdd) v(mode_src)
 run
+rusage all
+inventory
 
 * cycle k starts at the rising clock edge of (k + 4.5) periods; phase 2 is the clock's low half
 * x1 is read 5 ns before the end of phase 2, where the second integrator takes it, and y in the

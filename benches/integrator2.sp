@@ -69,6 +69,8 @@ clbit lbit 0 10f
 set num_threads=1
 save v(x2p) v(x2n) v(dp) v(dn) v(p1) v(p2) v(vdd) v(mode_src) v(x1p_src) v(x1n_src)
 run
+rusage all
+inventory
 
 * cycle k starts at the rising clock edge of (k + 4.5) periods; phase 1 is the clock's high half
 * x2 is read 5 ns before the end of phase 1, where the comparator takes it, and y in the middle

@@ -63,6 +63,8 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 run
+rusage all
+inventory
 wrdata modulator.dat v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 eprvcd clk_d rst_d bit_d dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid > decimator.vcd
 .endc

@@ -65,6 +65,8 @@ xlcan vcm lbn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 set num_threads=1
 save v(x1p) v(x1n) v(p1) v(p2) v(vdd)
 run
+rusage all
+inventory
 
 * x1 late in phase 1 after cycles 1 and 41
 * cycle 1 starts at the clock edge of 5.5 periods, phase 1 holds x1

@@ -68,6 +68,8 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(rst) v(mode) v(bit) v(vdd) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
+rusage all
+inventory
 rusage traniter trantime tranpoints accept rejected
 wrdata stress.dat v(clk) v(rst) v(mode) v(bit) v(vdd) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc

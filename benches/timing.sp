@@ -137,6 +137,8 @@ xload_dn_7 vcm vcm dn dnb vdd 0 gwasd2_switch
 set num_threads=1
 save v(vdd) v(period_probe) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(bit) v(dp) v(dn)
 run
+rusage all
+inventory
 
 let supply = v(vdd)[0]
 let half = 0.5*supply

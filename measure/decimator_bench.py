@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -158,6 +159,9 @@ def main(argv=None):
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"CPU time: {seconds:.1f} s in the bench and its child processes")
     return 0
 
 

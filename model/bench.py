@@ -119,6 +119,7 @@ def sweep(runner, parameters, mode, folder):
     return sndr.peak(points)
 
 
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not os.path.isdir(folder):
@@ -149,6 +150,7 @@ def main():
         print(f"sndr_{mode.lower()}_peak_dbfs = {amplitude:g}")
     for mode, value in noise.items():
         print(f"noise_{mode.lower()}_db_off = {value:.3f}")
+    print(f"CPU time: {run.cpu_seconds():.1f} s in the bench and its child processes")
     return 0
 
 

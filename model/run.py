@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -20,6 +21,12 @@ SIMULATORS = ("verilator", "icarus")
 
 class ModelError(Exception):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and the child processes that it waited for, user and system."""
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(table, *keys):

@@ -40,6 +40,8 @@ set wr_vecnames
 option numdgt=9
 save v(p1) v(diff) v(bit) v(vdd)
 run
+rusage all
+inventory
 linearize v(p1) v(diff) v(bit) v(vdd)
 wrdata @OUT@ v(p1) v(diff) v(bit) v(vdd)
 .endc

@@ -44,6 +44,8 @@ set wr_vecnames
 option numdgt=7
 save v(xrise1.op) v(xrise1.on) v(xrise1.sp) v(xrise1.sn) v(xfall1.op) v(xfall1.on) v(xfall1.sp) v(xfall1.sn) v(xrise2.op) v(xrise2.on) v(xrise2.sp) v(xrise2.sn) v(xfall2.op) v(xfall2.on) v(xfall2.sp) v(xfall2.sn)
 run
+rusage all
+inventory
 wrdata @OUT@ v(xrise1.op) v(xrise1.on) v(xrise1.sp) v(xrise1.sn) v(xfall1.op) v(xfall1.on) v(xfall1.sp) v(xfall1.sn) v(xrise2.op) v(xrise2.on) v(xrise2.sp) v(xrise2.sn) v(xfall2.op) v(xfall2.on) v(xfall2.sp) v(xfall2.sn)
 .endc
 .end
