@@ -10,6 +10,9 @@ from measure import cosim
 CYCLES = 256
 FIRST_COUNTED = 33
 CM_BAND_V = 0.05
+
+# each phase's switches move a few ns after its clock edge, so the states are read this far ahead of it
+EDGE_LEAD_S = 10e-9
 CMFB_START_BAND_V = 0.1
 FULL_SCALE_V = 0.8
 
@@ -137,6 +140,31 @@ def common_modes(columns, starts, period):
     modes = [0.5 * (np.interp(instants, time, columns[prefix + "p"]) + np.interp(instants, time, columns[prefix + "n"]))
              for prefix in ("x1", "x2")]
     return modes, vcm
+
+
+def sampled_states(columns):
+    """Differential x1 and x2 of each cycle, where the next stage takes them.
+
+    x2 is read just before the clock falls: p1 falls a few ns later and the comparator decides on x2
+    then. x1 is read just before the clock rises at the end of the cycle: p2 falls a few ns later and
+    C_I2 keeps x1 then. Both states are flat for at least 200 ns before those edges.
+    """
+    time = columns["time"]
+    half = 0.5 * columns["vdd"][0]
+    starts, period = cycle_starts(columns)
+    if len(starts) != CYCLES:
+        raise MeasureError(f"{len(starts)} cycles after reset release, not {CYCLES}")
+    falls = crossings(time, columns["clk"], half, rising=False)
+    following = np.searchsorted(falls, starts)
+    if following[-1] >= len(falls) or np.any(falls[following] > starts + period):
+        raise MeasureError("a cycle has no falling clock edge")
+    phase1_ends = falls[following]
+    phase2_ends = np.append(starts[1:], starts[-1] + period)
+    if phase2_ends[-1] - EDGE_LEAD_S > time[-1]:
+        raise MeasureError("the run ends before the last cycle's x1 is read")
+    x1 = np.interp(phase2_ends - EDGE_LEAD_S, time, columns["x1p"] - columns["x1n"])
+    x2 = np.interp(phase1_ends - EDGE_LEAD_S, time, columns["x2p"] - columns["x2n"])
+    return x1, x2
 
 
 def cm_error(columns, starts, period):

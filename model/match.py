@@ -15,9 +15,6 @@ INPUTS_V = (-0.2, 0.0, 0.2)
 MODE = "L"
 SEED = 1
 
-# each phase's switches move a few ns after its clock edge, so the states are read this far ahead of it
-EDGE_LEAD_S = 10e-9
-
 # input-offset fit
 FIT_ROUNDS = 2
 FIT_STEP_V = 1e-4
@@ -73,35 +70,10 @@ def transistor_run(folder, vin):
     try:
         columns = modulator.read_columns(os.path.join(folder, "modulator.dat"))
         _, bits, _, _ = modulator.figures(columns, vin)
-        x1, x2 = transistor_states(columns)
+        x1, x2 = modulator.sampled_states(columns)
     except modulator.MeasureError as error:
         raise MatchError(f"{folder}: {error}") from None
     return bits, x1, x2
-
-
-def transistor_states(columns):
-    """Differential x1 and x2 of each cycle, where the next stage takes them.
-
-    x2 is read just before the clock falls: p1 falls a few ns later and the comparator decides on x2
-    then. x1 is read just before the clock rises at the end of the cycle: p2 falls a few ns later and
-    C_I2 keeps x1 then. Both states are flat for at least 200 ns before those edges.
-    """
-    time = columns["time"]
-    half = 0.5 * columns["vdd"][0]
-    starts, period = modulator.cycle_starts(columns)
-    if len(starts) != modulator.CYCLES:
-        raise modulator.MeasureError(f"{len(starts)} cycles after reset release, not {modulator.CYCLES}")
-    falls = modulator.crossings(time, columns["clk"], half, rising=False)
-    following = np.searchsorted(falls, starts)
-    if following[-1] >= len(falls) or np.any(falls[following] > starts + period):
-        raise modulator.MeasureError("a cycle has no falling clock edge")
-    phase1_ends = falls[following]
-    phase2_ends = np.append(starts[1:], starts[-1] + period)
-    if phase2_ends[-1] - EDGE_LEAD_S > time[-1]:
-        raise modulator.MeasureError("the run ends before the last cycle's x1 is read")
-    x1 = np.interp(phase2_ends - EDGE_LEAD_S, time, columns["x1p"] - columns["x1n"])
-    x2 = np.interp(phase1_ends - EDGE_LEAD_S, time, columns["x2p"] - columns["x2n"])
-    return x1, x2
 
 
 def state_run(runner, parameters, vin, bits, x1, x2, folder):
@@ -152,6 +124,7 @@ def model_bits(runner, parameters, vin, folder):
     with open(path) as handle:
         text = "".join(line.strip() for line in handle if not line.startswith("#"))
     return np.array([int(character) for character in text])
+
 
 
 def main():
@@ -206,6 +179,7 @@ def main():
     print(f"density_diff = {max(differences):.6g}")
     print(f"state_rms_mv = {1e3 * worst_state:.4g}")
     print(f"state_rms_step = {worst_state / step:.4g}")
+    print(f"CPU time: {run.cpu_seconds():.1f} s in the bench and its child processes")
     return 0
 
 

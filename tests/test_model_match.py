@@ -75,7 +75,7 @@ def synthetic_columns(cycles=256, end=None):
 
 def test_states_are_read_where_the_next_stage_takes_them():
     columns, x1_expected, x2_expected = synthetic_columns()
-    x1, x2 = match.transistor_states(columns)
+    x1, x2 = modulator.sampled_states(columns)
     assert np.allclose(x1, x1_expected, atol=1e-9)
     assert np.allclose(x2, x2_expected, atol=1e-9)
 
@@ -83,17 +83,17 @@ def test_states_are_read_where_the_next_stage_takes_them():
 def test_swapped_sides_change_the_sign():
     columns, x1_expected, x2_expected = synthetic_columns()
     columns["x1p"], columns["x1n"] = columns["x1n"], columns["x1p"]
-    x1, _ = match.transistor_states(columns)
+    x1, _ = modulator.sampled_states(columns)
     assert np.allclose(x1, -x1_expected, atol=1e-9)
 
 
 def test_short_run_is_refused():
     columns, _, _ = synthetic_columns(end=(5.5 + 255.5) * PERIOD)
     with pytest.raises(modulator.MeasureError):
-        match.transistor_states(columns)
+        modulator.sampled_states(columns)
     columns, _, _ = synthetic_columns(cycles=200)
     with pytest.raises(modulator.MeasureError):
-        match.transistor_states(columns)
+        modulator.sampled_states(columns)
 
 
 def test_rms_known_answer():
