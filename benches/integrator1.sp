@@ -60,8 +60,8 @@ cdp dp 0 20f
 cdn dn 0 20f
 cbit bit 0 10f
 
-* gear, as in the modulator deck, because the comparator regenerates
-.options method=gear
+* gear because the comparator regenerates, with the modulator deck's tolerances
+.options method=gear klu reltol=1e-4 trtol=70
 .tran {tclk/400} {tstop} 0 {tclk/100}
 
 .control

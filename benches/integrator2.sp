@@ -61,8 +61,8 @@ cldn ldn 0 20f
 cbit bit 0 10f
 clbit lbit 0 10f
 
-* gear, as in the modulator deck, because the comparators regenerate
-.options method=gear
+* gear because the comparators regenerate, with the modulator deck's tolerances
+.options method=gear klu reltol=1e-4 trtol=70
 .tran {tclk/400} {tstop} 0 {tclk/100}
 
 .control

@@ -89,12 +89,13 @@ adec [clk_d rst_d mode_d bit_d] [dout25 dout24 dout23 dout22 dout21 dout20 dout1
 * adverse cmfb charge at power-up
 .ic v(cmfb1)={rail1} v(cmfb2)={rail2}
 
-* the settings under study, as in benches/modulator.sp
+* the settings of the signed-off modulator deck of 8b2e18c, which study/cost.py replaces for each setting
 .options method=gear
 .tran {tclk/400} {tstop} 0 {tclk/100}
 
 .control
 set num_threads=1
+* ngspice drops trtol to 1 once the deck holds an XSPICE device
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

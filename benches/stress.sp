@@ -57,8 +57,8 @@ cbit bit 0 10f
 * adverse cmfb charge at power-up, as for a positive input in the modulator deck
 .ic v(xdut.cmfb1)={vdd} v(xdut.cmfb2)=0
 
-* gear for the comparator's regeneration, as in the modulator deck, with the step limit of mode H throughout
-.options method=gear
+* gear and tolerances as in the modulator deck, with the step limit of mode H throughout
+.options method=gear klu reltol=1e-4 trtol=70
 .tran {tfast/400} {tstop} 0 {tfast/100}
 
 .control
@@ -70,7 +70,6 @@ save v(clk) v(rst) v(mode) v(bit) v(vdd) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x
 run
 rusage all
 inventory
-rusage traniter trantime tranpoints accept rejected
 wrdata stress.dat v(clk) v(rst) v(mode) v(bit) v(vdd) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 .end

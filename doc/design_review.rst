@@ -231,3 +231,48 @@ These cases were found by reading the netlists, benches, layout script and model
      - CI time
      - A bench of the second integrator alone, with real clock, bias and a comparator driving the DAC gates, prints G2 and G3 from 16 steps with the DAC alternating, in about 40 s. The fault reads G3 = -0.40 there. The whole-modulator transient's timepoints are counted by region of the cycle in the README, with three attempts to cut them.
      - project row ``g3`` (0.38 to 0.42, every corner) and fault ``ci3_sign``
+
+Review of the simulation cost
+-----------------------------
+
+These cases were found in a clean-clone CI run of commit 8b2e18c, which spent 17,850 core-seconds, and in a study of one whole-modulator transient's cost on the same commit. The plan's section on simulation cost was then reviewed on its own. None of them failed a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Magic writes one MOSFET a finger, so the drawn first integrator's 139 MOSFETs were simulated as 139 instances where 66 devices would do, and a transient spends most of its time loading devices. CI spent 17,850 core-seconds, about 2.5 hours on 2 cores, with 7 of its 30 whole-modulator transients equal bit for bit to another bench's and the 20 offset seeds at tt run in both configurations.
+     - serious
+     - ``make merged`` writes each drawn cell's extraction with the parallel fingers of a device as one instance with ``nf`` fingers, and both configurations simulate it through the cell's ``extracted`` key. The offset seeds at tt run once, in ``gwasd2.toml``. Every transient deck prints its MOSFETs, and the README gives each bench's core-seconds.
+     - ``tests/test_merge_fingers.py``, the study of ``make cost-study`` and the cost table of the README
+   * - 33
+     - Solver settings were refused because they moved decisions. The first decision after reset is taken with x2 near zero, so any change of numerics can flip it and send the loop onto another valid pattern, and the test could accept no setting.
+     - serious
+     - Settings are judged on ``benches/modulator_open.sp``, the loop opened at the DAC gates and driven by a recorded bitstream, against a reference of ``reltol=1e-4`` and a step limit of a 400th of a period.
+     - the study's table in the README
+   * - 38
+     - With the loop open nothing pulls the integrators back, so a per-cycle difference of 1 uV in x1 drifts x2 by 13 mV over 256 cycles, and an rms bound on raw states measures drift.
+     - serious
+     - One input offset per integrator is fitted and removed before the rms, and bounded on its own at 10 uV. The reference is checked against a run of ``reltol=1e-5`` and an 800th of a period, to a third of the bounds.
+     - ``tests/test_open_loop.py`` and the study's table
+   * - 39
+     - The open-loop deck did not judge the comparator, whose wrong decisions under trapezoidal integration and loose tolerances are on record, and one setting for every transient would have taken the timing deck's tight tolerances away.
+     - serious
+     - The loop's comparator still decides on x2 into its own latch, and a setting is refused on any decision against the sign of x2 beyond 1 mV. The timing deck keeps its own tolerances.
+     - the study's table
+   * - 40
+     - The first budget did not follow from its own numbers: 15,000 core-seconds is 125 minutes on 2 cores.
+     - serious
+     - The budget is 12,000 core-seconds, and the README prints the whole CI run's CPU time and the 2-core figure.
+     - the cost table of the README
+   * - 42
+     - A merged netlist redraws every mismatch seed, so two sets of 20 seeds differ by chance and can't show that the merge kept the circuit.
+     - serious
+     - The merge is shown with mismatch off, on the offset deck, and with the loop open on the same recorded bits.
+     - the study's table

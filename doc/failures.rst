@@ -31,7 +31,7 @@ First-integrator common mode 23 mV off under mismatch from coupled clock lines
    Rerun with Gear integration and the mean over each phase's last tenth, the 20 seeds at ff_hot on the extracted core still gave -22.8 to +12.9 mV late in phase 1 against -6.7 to +1.3 mV on the schematic. Removing couplings from copies of the extracted netlist for the worst seed left it at -22 mV with every coupling of ``cmfb``, ``vbref`` and the outputs to the phase lines removed, and brought it to -2.3 mV with only p1 to p1b and p2 to p2b removed (53 and 56 fF). The integrator's control lines ran as one bundle of tracks 0.4 um apart. The CMFB refresh capacitors take about 5 fC of switch charge at each phase edge, and how that charge divides depends on the complementary gate edges, which the coupling moved. A vss shield now runs between every two switching lines, which cuts the coupling between clock lines from 502 to 143 fF in all, and the same seeds give -7.2 to +1.3 mV. The core grew from 48,999 to 55,273 um2.
 
 KLU solver changed decisions
-   ``.options klu`` beside ``method=gear`` ran the schematic modulator (+0.2 V, mode H, 256 cycles, six runs at once) in 218 to 224 s against 265 to 268 s with the default solver. The bitstreams agreed at tt, but 20 of 256 decisions differed at ss_cold and 14 at ff_hot, and settle_cycles at tt and headroom at ff_hot moved. A small solver difference is enough to move the loop onto another, equally valid, pattern at a DC input, so the figures would depend on the solver. The deck keeps the default solver.
+   ``.options klu`` beside ``method=gear`` ran the schematic modulator (+0.2 V, mode H, 256 cycles, six runs at once) in 218 to 224 s against 265 to 268 s with the default solver. The bitstreams agreed at tt, but 20 of 256 decisions differed at ss_cold and 14 at ff_hot, and settle_cycles at tt and headroom at ff_hot moved. A small solver difference is enough to move the loop onto another, equally valid, pattern at a DC input. The deck kept the default solver then, but moved decisions judge no setting, and the entries under Simulation give the open-loop test that replaced them and the setting that it chose.
 
 Decimator in the modulator deck never put out a word
    The first ``d_cosim`` instance of gwasd2_sinc3 in a test deck held ``dout`` at 0 through four word periods, with no error in the log. ngspice's Icarus shim advances Icarus in whole time units, and a design compiled without a time scale runs in units of 1 s, so Icarus never moved. The RTL now carries ```timescale 1ns / 1ps``, and the first word appeared 3.4 ns after its clock edge.
@@ -132,3 +132,15 @@ Switches overlapped at half pitch
 Metal 3 notches between via pads
    Two 0.5 um via pads 0.6 um apart joined by a 0.3 um jog left a 0.1 um notch (met3.2), and one jog drawn on the wrong side of its pad opened sump. Jogs are now 0.5 um wide and cover both pads.
 
+
+Simulation
+----------
+
+Signed-off solver settings off a tight reference
+   The whole-modulator deck of 8b2e18c ran Gear at the default ``reltol`` of 1e-3 with a step limit of a hundredth of a period. Judged on the loop opened at the DAC gates (``make cost-study``, +0.2 V), its states differed from a reference run of ``reltol=1e-4`` and a 400th of a period by 0.101 mV rms in x1 at tt in mode L and 0.129 mV in x2 at ss_cold, against 0.1 mV, and the fitted input offsets reached 10.3 uV at the first integrator and 86 uV at the second, against 10 uV. Newton's tolerance is ``reltol`` times the node voltage, about 0.9 mV on nodes at VCM, and the charge that each phase moves is only as good as that. KLU alone and coarser step limits were no better. The deck now runs ``reltol=1e-4`` with KLU and ``trtol`` raised from 7 to 70, which keeps the truncation-error control of the old setting, so the timepoints stay as they were while each one is converged ten times tighter. That setting came within 0.065 mV rms and 4.7 uV at the first integrator at tt and ss_cold in mode L and at tt in mode H, and took 7 % less CPU than the signed-off setting on the same open-loop deck. Its offset at the second integrator was still 10.6 to 38.8 uV, and the reference itself differs from a run of ``reltol=1e-5`` and an 800th of a period by 6.0 uV there, so that bound is not met by any setting tried and stays in ``signoff/pending``.
+
+One DAC step gained at the start of a phase 1 in the open loop
+   In several open-loop runs x1 gained one whole DAC step, 0.16 V at tt and 0.18 V at ff_hot, at the clock edge that starts phase 1, with the DAC gates, p2d and the recorded bit the same as in the run without it (at tt in mode L under KLU with a 25th of a period, and under ``reltol=1e-4`` with ``trtol`` 35). Every setting at ff_hot took such a step at cycle 9, the reference included, while the closed-loop run that recorded the bits did not, and x2 then ran into the rails at -1.6 V, where the fitted drift no longer applies, so the study judges no setting at ff_hot. The step depends on the setting and the corner, not on the bits, and its cause was not found. A closed loop would correct such a step within a few cycles without a trace in any figure, which is why the settings are judged open-loop.
+
+Merged fingers moved six decisions
+   The closed-loop transient at tt, mode L, +0.2 V took the same 218 decisions on Magic's fingers and on the merged netlist, then six differed from cycle 219 on, where x2 was within 3 mV of zero, with the same density. With the loop opened on the same bits the two netlists differ by 0.034 mV rms in x1 and 0.119 mV in x2, with fitted offsets of 2.1 and -30.5 uV, which is within the spread between solver settings, and the offset deck with mismatch off gives the same offset within 0.5 uV and the same common mode within 0.024 mV.

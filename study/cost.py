@@ -30,13 +30,19 @@ CONDITIONS = (("tt", 0), ("ss_cold", 0), ("ff_hot", 0), ("tt", 1))
 SETTINGS = {
     "reference": ("reltol=1e-4", 400, 7),
     "tighter": ("reltol=1e-5", 800, 7),
-    "present": ("", 100, 7),
+    "signed_off": ("", 100, 7),
     "klu": ("klu", 100, 7),
     "klu_step25": ("klu", 25, 7),
     "klu_step25_trtol14": ("klu", 25, 14),
     "klu_step10": ("klu", 10, 7),
+    # newton converged ten times tighter, with the truncation tolerance of the signed-off setting
+    "klu_reltol1e-4_trtol70": ("klu reltol=1e-4", 100, 70),
+    "klu_reltol1e-4_trtol35": ("klu reltol=1e-4", 100, 35),
+    "klu_reltol2e-4_trtol35": ("klu reltol=2e-4", 100, 35),
+    "klu_reltol1e-4_trtol70_step25": ("klu reltol=1e-4", 25, 70),
 }
-CANDIDATES = ("present", "klu", "klu_step25", "klu_step25_trtol14", "klu_step10")
+CANDIDATES = ("signed_off", "klu", "klu_step25", "klu_step10", "klu_step25_trtol14", "klu_reltol1e-4_trtol70",
+              "klu_reltol1e-4_trtol35", "klu_reltol2e-4_trtol35", "klu_reltol1e-4_trtol70_step25")
 
 # the reference is checked against the tighter run, and the merged netlist against the fingers, at tt in mode L
 CHECKED_AT = ("tt", 0)
@@ -60,8 +66,10 @@ USAGE = {
 }
 OFFSET_FIGURES = ("offset_signed_mv", "cm_p1_mv", "cm_p2_mv")
 
-# --report rewrites the table from the runs already in build/study
+# --report rewrites the table from the runs already in build/study, and --add NAME,... runs those settings
+# alone on the closed-loop runs already there, where they have not run yet
 REPORT_ONLY = "--report" in sys.argv[1:]
+ADDED = sys.argv[sys.argv.index("--add") + 1].split(",") if "--add" in sys.argv[1:-1] else []
 
 
 class StudyError(Exception):
@@ -75,7 +83,7 @@ def condition_name(corner, mode):
 def closed_loop(corner, mode, fingers=False):
     """The closed-loop run of a condition through signoff sim; returns its run folder."""
     out = os.path.join(OUT, condition_name(corner, mode), "closed_fingers" if fingers else "closed")
-    if not REPORT_ONLY:
+    if not (REPORT_ONLY or ADDED):
         os.makedirs(os.path.dirname(out), exist_ok=True)
         command = ["signoff", "sim"] + (FINGERS if fingers else []) + [
             CONFIG, "modulator", "--corner", corner, "-j", "1", "--out", out, "--at", f"vin={VIN}", "--at", f"mode={mode}"]
@@ -214,6 +222,28 @@ def judged_row(condition, setting, reference_folder, folder, bound_rms, bound_of
     return row(condition, setting, result, found, judged), judged
 
 
+def recorded_drive(run_folder):
+    bits, edges, period = open_loop.recorded_bits(modulator.read_columns(os.path.join(run_folder, "modulator.dat")))
+    return open_loop.drive_sources(bits, edges, period)
+
+
+def run_added(pool):
+    tasks = []
+    for corner, mode in CONDITIONS:
+        run_folder = closed_loop(corner, mode)
+        base = os.path.join(OUT, condition_name(corner, mode))
+        drive = [("drive.sp", recorded_drive(run_folder))]
+        for name in ADDED:
+            if name not in SETTINGS:
+                raise StudyError(f"no setting {name}")
+            if os.path.isfile(os.path.join(base, name, "cpu_seconds")):
+                continue
+            deck = open_deck(header(run_folder), mode, name)
+            tasks.append(pool.submit(ngspice, os.path.join(base, name), "open.sp", deck, drive))
+    for task in tasks:
+        task.result()
+
+
 def run_all(pool):
     closed = {condition: pool.submit(closed_loop, *condition) for condition in CONDITIONS}
     fingers = pool.submit(closed_loop, *CHECKED_AT, True)
@@ -222,8 +252,7 @@ def run_all(pool):
     tasks = []
     for corner, mode in sorted(CONDITIONS, key=lambda condition: condition != CHECKED_AT):
         run_folder = closed[(corner, mode)].result()
-        bits, edges, period = open_loop.recorded_bits(modulator.read_columns(os.path.join(run_folder, "modulator.dat")))
-        drive = [("drive.sp", open_loop.drive_sources(bits, edges, period))]
+        drive = [("drive.sp", recorded_drive(run_folder))]
         base = os.path.join(OUT, condition_name(corner, mode))
         names = (["tighter"] if (corner, mode) == CHECKED_AT else []) + ["reference"] + list(CANDIDATES)
         for name in names:
@@ -232,11 +261,11 @@ def run_all(pool):
         if (corner, mode) == CHECKED_AT:
             checked = (base, run_folder, drive, mode)
 
-    # the present setting on Magic's fingers, and the offset deck with mismatch off on both netlists
+    # the signed-off setting on Magic's fingers, and the offset deck with mismatch off on both netlists
     base, run_folder, drive, mode = checked
     fingers_folder = fingers.result()
-    deck = open_deck(header(fingers_folder), mode, "present")
-    tasks.append(pool.submit(ngspice, os.path.join(base, "present_fingers"), "open.sp", deck, drive))
+    deck = open_deck(header(fingers_folder), mode, "signed_off")
+    tasks.append(pool.submit(ngspice, os.path.join(base, "signed_off_fingers"), "open.sp", deck, drive))
     for name, folder in (("offset", run_folder), ("offset_fingers", fingers_folder)):
         text = f"gwasd2 offset, mismatch off\n{header(folder)}\n{deck_body(OFFSET_DECK, ())}\n"
         tasks.append(pool.submit(ngspice, os.path.join(OUT, name), "offset.sp", text))
@@ -249,7 +278,7 @@ def report():
         f"Open-loop runs of benches/modulator_open.sp at {VIN:+g} V, each against the reference setting of its condition",
         f"(fitted offsets at most {OFFSET_UV:g} uV, state rms at most {STATE_RMS_MV:g} mV, no decision against the sign",
         "of x2 beyond 1 mV). The reference is judged against the tighter run to a third of those bounds, and the fingers'",
-        "netlist against the merged one under the present setting to the full bounds.",
+        "netlist against the merged one under the signed-off setting to the full bounds.",
         "",
         "| Condition | Setting | x1 rms, mV | x2 rms, mV | Offset 1, uV | Offset 2, uV | Wrong decisions | Accepted points | "
         "Rejected | Iterations | MOSFETs | CPU, s | Verdict |",
@@ -271,8 +300,8 @@ def report():
             text, _ = judged_row(condition, "reference against tighter", os.path.join(base, "tighter"), reference,
                                  STATE_RMS_MV / 3, OFFSET_UV / 3)
             lines.append(text)
-            text, _ = judged_row(condition, "present on the fingers against merged", os.path.join(base, "present"),
-                                 os.path.join(base, "present_fingers"), STATE_RMS_MV, OFFSET_UV)
+            text, _ = judged_row(condition, "signed_off on the fingers against merged", os.path.join(base, "signed_off"),
+                                 os.path.join(base, "signed_off_fingers"), STATE_RMS_MV, OFFSET_UV)
             lines.append(text)
         for setting in CANDIDATES:
             text, judged = judged_row(condition, setting, reference, os.path.join(base, setting), STATE_RMS_MV, OFFSET_UV)
@@ -300,7 +329,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     if not REPORT_ONLY:
         with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "7"))) as pool:
-            run_all(pool)
+            run_added(pool) if ADDED else run_all(pool)
     report()
     return 0
 

@@ -91,7 +91,7 @@ The figures come from CI's `.ci/run` of commit 8722237 (2026-12-24, 61 min 45 s 
 
 <!-- end of generated results -->
 
-A source named "extracted" means that the bench simulates the Magic extraction of the drawn first integrator and OTA1 (capacitance only), with every other block on its transistor schematic and estimated wire loads. The OTA1 and noise rows simulate OTA1's own extraction inside a fixture of the integrator's network of unit capacitors and switches, which carries the core's extracted summing-node and output wiring (`benches/core_wiring.sp`). The model rows come from the real-number model, whose parameters are taken from block simulations at the same corner. The noise figures are estimates from `.noise` plus kT/C. `make results COMMIT=... DATE=... WALL=...` writes the table above and `doc/results.rst` from CI's two `report.json` files, and `make plots` writes the datasheet's plots from the same run.
+A source named "extracted" means that the bench simulates the Magic extraction of the drawn first integrator and OTA1 (capacitance only, with the parallel fingers of each device merged by `make merged`), with every other block on its transistor schematic and estimated wire loads. The OTA1 and noise rows simulate OTA1's own extraction inside a fixture of the integrator's network of unit capacitors and switches, which carries the core's extracted summing-node and output wiring (`benches/core_wiring.sp`). The model rows come from the real-number model, whose parameters are taken from block simulations at the same corner. The noise figures are estimates from `.noise` plus kT/C. `make results COMMIT=... DATE=... WALL=...` writes the table above and `doc/results.rst` from CI's two `report.json` files, and `make plots` writes the datasheet's plots from the same run.
 
 Each planted fault must fail its own row: `ci3_sign` the G3 row of the second-integrator gain bench, `folding_slip` the mode-L SNDR row at ff_hot, `comb_delay` the decimator row, and `array_unit` LVS of the core. In the CI run above all four were caught: G3 read -0.402 to -0.404 with the C_I3 sign fault, the mode-L SNDR at ff_hot read 69.49 dB with the folding-source slip, the decimator bench counted 838 failures with the comb delay, and LVS refused the array-unit fault. The corner crossings and the mismatch spread at ss_cold and ff_hot are in `doc/crossings.rst` (`make crossings`, run once on commit 01954bf with the shielded core extracted). Every row that applies is met at the five crossings. OTA2's DC gain, which no row bounds, falls to 59.0 dB in mode L at ff, -20 C and 1.89 V. The 20 offset seeds give at most 3.06 mV at ss_cold and 2.95 mV at ff_hot, and OTA1's output common mode stays within -9.7 to +1.3 mV of VCM late in either phase over both sets. Everything that is not built or not met is listed in `signoff/pending`.
 
@@ -104,7 +104,9 @@ Two commands do all the set-up on a fresh machine:
 | `make run` | installs the Python packages, simulates the whole modulator on transistors at tt (mode L, 0.1 V differential by default, `VIN=` and `MODE=` to change), and prints its figures and its 256-cycle bitstream |
 | `make test` | installs the Python packages and runs the project's tests (`python3 -m pytest -q tests`) |
 | `make layout` | draws gwasd2_ota1 and gwasd2_integrator1 with Magic and writes their GDS and the core's LEF under `build/layout/` (every target above builds it too) |
+| `make merged` | extracts the drawn cells with `signoff extract` and writes their netlists with the parallel fingers of each device merged under `build/merged/`, which both configurations simulate (every target above builds it too) |
 | `make wiring` | extracts the drawn cells and writes `benches/core_wiring.sp`, the core's summing-node and output wiring for the small-signal decks |
+| `make cost-study` | runs the simulation-cost study of the Run times section, the merged fingers and every solver setting on the loop opened at the DAC gates, into `build/study/` (about an hour on 7 cores, outside CI) |
 | `make crossings` | runs each block's shortest bench at the five corner crossings and the 20-seed offset at ss_cold and ff_hot, and writes `doc/crossings.rst` (about 25 minutes on 8 cores, outside CI) |
 | `make doc/core_layout.png` | renders the drawn core for the datasheet |
 | `make rtl` | compiles gwasd2_sinc3 with Icarus for the `d_cosim` instance in the modulator deck (every target above builds it too) |
@@ -114,6 +116,7 @@ Two commands do all the set-up on a fresh machine:
 | `make flow` | runs the decimator through the OpenROAD flow for sky130hd into `build/flow` (about 2.5 minutes) |
 | `make results COMMIT=... DATE=... WALL=...` | writes the results table of this README and `doc/results.rst` from the `report.json` of both configurations under `build/signoff/`, naming the run |
 | `make plots` | writes the datasheet's plots under `doc/` from `build/signoff/gwasd2` |
+| `make cost COMMIT=... WALL=...` | writes the cost table of the Run times section from the same run's folders and from `build/ci/times.txt`, the CPU time that `.ci/run` writes |
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow, KLayout and `signoff`. `signoff` is the project's sign-off tool: `signoff run signoff/gwasd2.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI (`.ci/run`) builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
@@ -122,7 +125,7 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, I
 | Path | Contents |
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits on the SKY130 kit |
-| `layout/` | the Magic script that draws the first integrator and OTA1 from the kit's device generators, and its common procedures |
+| `layout/` | the Magic script that draws the first integrator and OTA1 from the kit's device generators, its common procedures, and the script that merges the parallel fingers of the extraction |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/gwasd2.toml` (among them the stress transient and the two integrator gain benches), and the integrator networks that the small-signal decks share |
 | `measure/` | the measurements: the whole-modulator transient and its decimator words, the stress transient, SNDR, the numpy reference of the decimator with its bench, the flow's reports, and the core-wiring extraction |
 | `model/` | the real-number SystemVerilog model of the loop, the script that takes its parameters from block simulations, its driver, and the model and model_match benches |
@@ -130,28 +133,79 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, I
 | `flow/` | the decimator's OpenROAD flow script, `config.mk` and SDC |
 | `signoff/` | the locked limits and corners, the two configurations (`gwasd2.toml` of kind models, `gwasd2_integrator1.toml` of kind analog for the drawn core) and `pending` |
 | `crossings/` | the corner crossings and the script that runs them |
+| `study/` | the simulation-cost study, on `benches/modulator_open.sp`, the loop opened at the DAC gates |
 | `tests/` | tests of the measurements and of the small-signal benches, and planted faults |
 | `doc/` | datasheet with its generated results table and its plot script, design review, design failures, corner crossings |
 
 ## Run times
 
-The clean-clone `.ci/run` of commit 8722237 took 61 min 45 s on 8 cores, with an empty HOME, against an aim of 30 minutes and a limit of 120. The two configurations ran side by side, `gwasd2.toml` on 7 cores (3,280 s on the rows, 323 s on the three planted faults) and `gwasd2_integrator1.toml` on 2 (1,392 s on its 20 offset seeds at tt and 20 at ff_hot). The rows hold 39 whole-modulator transients: 18 in the modulator bench, 9 in model_match and 3 in the stress bench, three at each corner.
+CI has 120 minutes on whatever machine the project gets, which may have only 2 cores, so the design is budgeted in core-seconds: at most 12,000 for a CI run. The table below is written by `make cost` from the folders and the CPU time (`build/ci/times.txt`) of a clean-clone CI run. It is a benchmark, not a gate.
 
-| Step | Time in that run |
-|---|---|
-| one whole-modulator transient, 256 cycles, first integrator extracted | 505 to 556 s, seven benches at once |
-| one stress transient, 288 cycles | 953 to 1,005 s |
-| model_match at one corner (three transients side by side, the block simulations and the model) | 1,214 to 1,235 s |
-| model bench at one corner (two gain benches, nine block simulations, 36 sweep records, two noise decks and four noise records) | 629 to 693 s |
-| first integrator's gain bench | 126 to 189 s |
-| second integrator's gain bench | 36 to 46 s |
-| decimator flow (OpenROAD, two threads) | 370 s |
+<!-- cost: generated by doc/cost.py (make cost) -->
+<!-- end of generated cost -->
 
-The whole-modulator transients set the wall time. The modulator bench's 18 took the first 27 minutes of the rows, model_match's nine then ran beside the model bench, and the stress bench's three started 37 minutes in and ended last, at 55 minutes. The run of 537abdc took 52 minutes, and the stress bench, the model bench's gain benches and noise records, and the 20 seeds at ff_hot of the core's configuration make up most of the difference. Each stress transient makes about 150,000 accepted and 34,000 rejected timepoints, because its step limit is a hundredth of the mode-H period throughout. A run at tt with the mode-L step limit throughout gave the same decisions and figures with 92,650 accepted points against 148,162 (one comparison, outside CI), but ngspice has one step limit for a transient, so the finer one is kept.
+Seven whole-modulator transients of every CI run repeat another bench's run bit for bit, because benches share no results: model_match's runs at -0.2 and +0.2 V in mode L equal the density rows' runs at the same corner, and its run at 0 V at tt equals the `power_l` row's. Every mismatch seed runs once. The 20 seeds at tt are the offset row's in `gwasd2.toml`, where the common-mode rows `ota1_cm_phase1` and `ota1_cm_phase2` share them, and `gwasd2_integrator1.toml` runs the 20 seeds at ff_hot on the core alone.
 
-The model runs in Verilator. One record of 2^20 cycles takes 1.3 s after an 8.6 s compile on one core, against 54 to 59 s in Icarus with the same bits (measured once each while the model was built, with other work on the machine).
+### Merged fingers
 
-One whole-modulator transient is over the 5-minute budget at tt, so the run time stays in `signoff/pending`. With one other run on the machine it took 482 s at tt in mode H on commit f98169c, and 463 s without the decimator's `d_cosim` instance, so the decimator costs about 4 %.
+Magic writes one MOSFET a finger. `make merged` runs `signoff extract` on the drawn cells and writes each one's netlist with the parallel fingers of a device (same four nets, model, W and L) as one instance with `nf` fingers, its width and junction areas and perimeters summed (`layout/merge_fingers.py`). Both configurations simulate these files through the cells' `extracted` keys. The first integrator's 139 MOSFETs become 66 and OTA1's 113 become 40, so the whole modulator simulates 267 MOSFETs in place of 340. The layout faults rebuild the merged netlists from the patched layout, and the array-unit fault, whose layout no longer matches, must leave none behind.
+
+The study of `make cost-study` compared the two netlists at tt, mode L, +0.2 V (runs of commit 02c60fa, five at once on 8 cores, CPU from ngspice's rusage). The closed-loop transient took 350 s of CPU on the merged netlist against 460 s on the fingers, with the same density of 0.75, headroom of 0.7630 and 0.7631 V, output common-mode error of -6.657 and -6.645 mV, and power of 61.615 and 61.614 uW. The first 218 decisions were equal, and six differed from cycle 219 on, where x2 was within 3 mV of zero. With the loop opened on the same recorded bits (below), the two netlists differ by 0.034 mV rms in x1 and 0.119 mV in x2 after fitted input offsets of 2.1 uV (first integrator) and -30.5 uV (second), which is within the spread between solver settings. The offset deck at tt with mismatch off gives an offset of -0.2042 and -0.2037 mV and OTA1's phase-1 and phase-2 common mode within 0.024 mV of each other. The kit scales threshold mismatch as 1/sqrt(l w mult) with w an instance's total width, so a merged device has its fingers' statistics, but every seed draws other values once the instances change, so no two sets of seeds are compared.
+
+### Solver settings
+
+A closed loop can't judge a solver setting. The first decision after reset is taken with x2 near zero, so any numerical change can flip it, and the loop then follows another valid pattern with the same density. `benches/modulator_open.sp` therefore holds the whole modulator with the loop opened at the DAC gates. A second comparator, deciding the bits recorded from a closed-loop run at the same corner and input, gates the DAC, while the loop's comparator still decides on x2 into its own latch. `study/cost.py` runs it under each setting and compares x1 and x2 where the next stage takes them, over 256 cycles, with a reference run of `reltol=1e-4` and a step limit of a 400th of a period. With the loop open an input difference of 1 uV drifts x2 by 5 mV over 256 cycles, so one input offset per integrator is fitted and removed first (`measure/open_loop.py`). A setting is accepted where, at every condition, the states stay within 0.1 mV rms, both fitted offsets are at most 10 uV and the loop's comparator takes no decision against the sign of x2 beyond 1 mV.
+
+The table was written by `make cost-study` on commit 02c60fa, with the last four settings added by `python3 -m study.cost --add`, about seven runs at once on 8 cores, at +0.2 V. CPU is in user and system seconds. The open-loop deck holds 316 MOSFETs, one comparator more than the loop.
+
+| Condition | Setting | x1 rms, mV | x2 rms, mV | Offset 1, uV | Offset 2, uV | Wrong decisions | Accepted points | Rejected | Iterations | MOSFETs | CPU, s | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_mode_l | reference | | | | | 0 | 292244 | 82105 | 1205268 | 316 | 981 |  |
+| tt_mode_l | reference against tighter | 0.0129 | 0.0531 | 2.74 | 5.97 | 0 | 292244 | 82105 | 1205268 | 316 | 981 | refused: state rms, offset |
+| tt_mode_l | signed_off on the fingers against merged | 0.0337 | 0.1187 | 2.08 | -30.53 | 0 | 97117 | 31589 | 521007 | 389 | 592 | refused: state rms, offset |
+| tt_mode_l | signed_off | 0.1008 | 0.1031 | 10.32 | 69.04 | 0 | 97381 | 31714 | 522434 | 316 | 435 | refused: state rms, offset |
+| tt_mode_l | klu | 0.1092 | 0.1498 | 10.31 | 77.65 | 0 | 97424 | 31714 | 522878 | 316 | 367 | refused: state rms, offset |
+| tt_mode_l | klu_step25 | 205.6188 | 326.4230 | -941.59 | 60590.73 | 0 | 81876 | 32680 | 500665 | 316 | 347 | refused: state rms, offset |
+| tt_mode_l | klu_step10 | 0.1607 | 0.1373 | 9.79 | 138.69 | 0 | 77176 | 31537 | 481281 | 316 | 327 | refused: state rms, offset |
+| tt_mode_l | klu_step25_trtol14 | 183.0913 | 84.3265 | -349.17 | 34882.97 | 6 | 53466 | 21920 | 367459 | 316 | 261 | refused: state rms, offset, decision |
+| tt_mode_l | klu_reltol1e-4_trtol70 | 0.0534 | 0.0646 | 4.13 | 38.76 | 0 | 97684 | 31852 | 551114 | 316 | 406 | refused: offset |
+| tt_mode_l | klu_reltol1e-4_trtol35 | 206.0975 | 330.9129 | 1002.11 | -63503.66 | 0 | 136259 | 47905 | 743278 | 316 | 554 | refused: state rms, offset |
+| tt_mode_l | klu_reltol2e-4_trtol35 | 204.4671 | 345.5474 | -954.21 | 61089.64 | 0 | 98868 | 32544 | 551934 | 316 | 410 | refused: state rms, offset |
+| tt_mode_l | klu_reltol1e-4_trtol70_step25 | 0.0405 | 0.0439 | 4.26 | 26.42 | 0 | 80457 | 31840 | 517785 | 316 | 384 | refused: offset |
+| ss_cold_mode_l | reference | | | | | 0 | 298232 | 84223 | 1247927 | 316 | 1037 |  |
+| ss_cold_mode_l | signed_off | 0.0950 | 0.1289 | 0.90 | 86.34 | 0 | 97585 | 31644 | 527450 | 316 | 415 | refused: state rms, offset |
+| ss_cold_mode_l | klu | 0.1184 | 0.1136 | 0.92 | 108.82 | 0 | 97514 | 31632 | 526416 | 316 | 350 | refused: state rms, offset |
+| ss_cold_mode_l | klu_step25 | 170.5500 | 320.6770 | -928.83 | 58498.17 | 0 | 81888 | 32534 | 506890 | 316 | 327 | refused: state rms, offset |
+| ss_cold_mode_l | klu_step10 | 0.0939 | 0.4302 | 1.27 | 85.36 | 0 | 77629 | 31551 | 486390 | 316 | 314 | refused: state rms, offset |
+| ss_cold_mode_l | klu_step25_trtol14 | 255.8480 | 398.4615 | 993.17 | -63042.04 | 5 | 52939 | 20078 | 350582 | 316 | 229 | refused: state rms, offset, decision |
+| ss_cold_mode_l | klu_reltol1e-4_trtol70 | 0.0239 | 0.0294 | -0.71 | 24.35 | 0 | 97504 | 31351 | 541482 | 316 | 404 | refused: offset |
+| ss_cold_mode_l | klu_reltol1e-4_trtol35 | 0.0196 | 0.0208 | -0.99 | 20.67 | 0 | 133775 | 45676 | 725798 | 316 | 556 | refused: offset |
+| ss_cold_mode_l | klu_reltol2e-4_trtol35 | 0.0481 | 0.0626 | 0.16 | 45.43 | 0 | 97332 | 31499 | 533579 | 316 | 402 | refused: offset |
+| ss_cold_mode_l | klu_reltol1e-4_trtol70_step25 | 208.4381 | 356.9855 | -944.03 | 59311.55 | 0 | 81707 | 32455 | 524172 | 316 | 388 | refused: state rms, offset |
+| ff_hot_mode_l | reference | | | | | 0 | 290579 | 80319 | 1194879 | 316 | 1046 |  |
+| ff_hot_mode_l | signed_off | 1.2300 | 0.6612 | 0.00 | 11.19 | 0 | 100749 | 33268 | 577645 | 316 | 489 | refused: state rms, offset |
+| ff_hot_mode_l | klu | 216.2022 | 315.2793 | -853.46 | 55150.68 | 0 | 98919 | 32415 | 563407 | 316 | 385 | refused: state rms, offset |
+| ff_hot_mode_l | klu_step25 | 1.3117 | 0.7793 | -0.07 | 16.96 | 0 | 83473 | 33286 | 544412 | 316 | 395 | refused: state rms, offset |
+| ff_hot_mode_l | klu_step10 | 1.6725 | 1.7755 | -0.50 | 38.75 | 0 | 80748 | 33208 | 536818 | 316 | 399 | refused: state rms, offset |
+| ff_hot_mode_l | klu_step25_trtol14 | 319.1641 | 223.4406 | -22.14 | -451.98 | 3 | 51133 | 20620 | 345976 | 316 | 243 | refused: state rms, offset, decision |
+| ff_hot_mode_l | klu_reltol1e-4_trtol70 | 1.0526 | 0.5061 | -0.04 | 12.88 | 0 | 100459 | 32864 | 612041 | 316 | 453 | refused: state rms, offset |
+| ff_hot_mode_l | klu_reltol1e-4_trtol35 | 221.3224 | 348.2246 | -958.09 | 60181.56 | 0 | 129553 | 43773 | 703752 | 316 | 582 | refused: state rms, offset |
+| ff_hot_mode_l | klu_reltol2e-4_trtol35 | 221.1323 | 348.5041 | -943.44 | 59966.29 | 0 | 98607 | 32348 | 584275 | 316 | 499 | refused: state rms, offset |
+| ff_hot_mode_l | klu_reltol1e-4_trtol70_step25 | 1.1720 | 0.7033 | -0.16 | 20.88 | 0 | 83100 | 32711 | 569006 | 316 | 475 | refused: state rms, offset |
+| tt_mode_h | reference | | | | | 0 | 285271 | 82304 | 1195341 | 316 | 1059 |  |
+| tt_mode_h | signed_off | 0.0661 | 0.0345 | 8.62 | 47.47 | 0 | 94610 | 32217 | 521013 | 316 | 473 | refused: offset |
+| tt_mode_h | klu | 0.0160 | 0.0588 | 8.40 | -0.90 | 0 | 94633 | 32153 | 521559 | 316 | 390 | accepted |
+| tt_mode_h | klu_step25 | 0.0796 | 0.2085 | 7.15 | 66.97 | 0 | 78314 | 32353 | 491670 | 316 | 361 | refused: state rms, offset |
+| tt_mode_h | klu_step10 | 0.2293 | 0.3777 | 8.33 | 200.67 | 0 | 75918 | 32296 | 482638 | 316 | 353 | refused: state rms, offset |
+| tt_mode_h | klu_step25_trtol14 | 213.6336 | 413.7601 | 298.83 | 7080.73 | 19 | 51327 | 21589 | 361722 | 316 | 254 | refused: state rms, offset, decision |
+| tt_mode_h | klu_reltol1e-4_trtol70 | 0.0186 | 0.0607 | 4.72 | 10.59 | 0 | 94268 | 31829 | 540236 | 316 | 458 | refused: offset |
+| tt_mode_h | klu_reltol1e-4_trtol35 | 0.0047 | 0.0468 | -0.33 | 2.52 | 0 | 129486 | 44969 | 711694 | 316 | 612 | accepted |
+| tt_mode_h | klu_reltol2e-4_trtol35 | 0.0130 | 0.0738 | 4.98 | 3.44 | 0 | 94233 | 31836 | 533456 | 316 | 476 | accepted |
+| tt_mode_h | klu_reltol1e-4_trtol70_step25 | 0.0166 | 0.0927 | 4.61 | 7.70 | 0 | 77836 | 31910 | 504157 | 316 | 456 | accepted |
+
+No setting is accepted at every condition. The reference itself differs from the run of `reltol=1e-5` and an 800th of a period by 6.0 uV in the second integrator's offset, against a third of the bound, so offsets there can be judged only to about that. At ff_hot every setting, the reference included, gained one whole DAC step at cycle 9 that the closed loop did not, after which x2 ran into the rails at -1.6 V, where the fitted drift no longer holds, so that column judges nothing. Steps of one DAC step also appear at other conditions under KLU with coarse steps or a looser truncation tolerance (rows of about 200 mV rms). `doc/failures.rst` has both cases.
+
+The signed-off setting (Gear, default `reltol` of 1e-3, a 100th of a period) fails the test at tt and ss_cold in mode L, with up to 0.129 mV rms and 10.3 and 86 uV of fitted offset. The whole-loop and integrator transient decks (modulator, stress, model_match's transients, and both gain benches) now run `method=gear klu reltol=1e-4` with `trtol` 70. That keeps the truncation-error control of the old setting (the tolerance is `trtol` times `reltol`), so the timepoints stay about the same, while Newton converges ten times tighter. Of the settings tried it is the only one with no DAC-step event at any judged condition and every state within 0.065 mV rms and every first-integrator offset within 4.7 uV, and it took 7 % less CPU than the signed-off setting on the same deck. Its second-integrator offset of 10.6 to 38.8 uV misses the 10 uV bound, so the study's acceptance stays in `signoff/pending`. The stress bench keeps the step limit of a hundredth of the mode-H period throughout, since no coarser step limit passed in mode H. The timing deck keeps its own tight tolerances, which its 10 uV input needs, and the offset deck its own step of 10 ns.
 
 ### Cost of the rows added with the stress bench, the gain benches and the model checks
 
@@ -166,6 +220,8 @@ One whole-modulator transient is over the 5-minute budget at tt, so the run time
 
 ### Where a transient spends its timepoints
 
+This study was made on the drawn core of 537abdc, with Magic's fingers and the signed-off solver setting.
+
 The whole-modulator transient at mode L, +0.2 V, was run with `rusage all` at the three corners on the core as drawn at 537abdc (copies of the deck outside the project, three at once with other work on the machine). At tt it made 118,592 timepoints, of which 28,241 were rejected, and 480,964 Newton iterations, with 398 s of 633 s in device loading, 94 s in factoring and 35 s in solving. The other corners differ by under 2 %. The accepted timepoints of all 256 cycles, and for cycles 200 to 207 the timepoints, rejections and iterations between `stop when` breakpoints at each region's edges, fall as follows at tt.
 
 | Region of the cycle | Accepted points | Timepoints, cycles 200 to 207 | Rejected | Iterations |
@@ -178,15 +234,3 @@ The whole-modulator transient at mode L, +0.2 V, was run with `rusage all` at th
 | a cycle in all | 346 | 464 | 106 | 1,883 |
 
 Most points lie within 15 ns of a clock edge, where the clock generator's gates switch in sequence and the comparator regenerates. The phase bodies hold about 54 points each, which is the step limit of a hundredth of a period, and they cost few iterations. The breakpoints moved the run by 148 timepoints in all and moved no decision. At ss_cold the comparator's decision spreads into the 15 to 60 ns region (49 accepted points a cycle there).
-
-Three attempts were made to cut the count without moving any decision, each at the three corners against the runs above:
-
-| Attempt | Timepoints at tt | Iterations at tt | Decisions moved (tt, ss_cold, ff_hot) |
-|---|---|---|---|
-| step limit of a 25th of a period | -15 % | -7 % | 77, 0, 107 |
-| `.options itl4=30` (Newton iterations per timepoint, from 10) | unchanged | unchanged | 0, 0, 0 |
-| `.options abstol=1e-10` (from 1e-12 A) | -0.6 % | -0.6 % | 38, 108, 105 |
-
-The iteration limit changed no count at all, so the rejections are truncation-error rejections at the edges, not failed Newton solves. The looser step limit and current tolerance both moved the loop onto another, equally valid pattern of decisions, as KLU did, so neither is kept. The deck stays as it was, and the run time stays in `signoff/pending`.
-
-The time goes into the comparator's regeneration and the clock edges. A maximum step of a fortieth of a clock period in place of a hundredth saved about 5 %, and the print step saved nothing. Trapezoidal integration ran the first-cut blocks in about 3.5 minutes but flipped comparator decisions of up to 0.19 V, and with Gear integration a looser reltol (2e-3) or vntol (10 uV) brought wrong decisions back, so the deck keeps Gear at the default tolerances. ngspice's KLU solver was measured on full 256-cycle runs at the three corners (+0.2 V, mode H). On the schematic it saved about 17 % but changed 20 of 256 decisions at ss_cold and 14 at ff_hot. With the extracted core it saved nothing clear under load and changed 14 decisions at tt and 4 at ss_cold. It is not used, because the figures would then depend on the solver.
