@@ -76,10 +76,11 @@ def read(path):
 
 def bench_cost(folder, bench):
     """Runs, CPU seconds, accepted timepoints per cycle and MOSFETs of one bench's run folders."""
-    logs = sorted(glob.glob(os.path.join(folder, "*", "run.log")))
+    # a deck's ngspice log is run.log, a command bench's output command.log
+    logs = sorted(glob.glob(os.path.join(folder, "*", "run.log")) + glob.glob(os.path.join(folder, "*", "command.log")))
     if not logs:
         raise CostError(f"no run of {bench} in {folder}")
-    seconds, points, mosfets = 0.0, [], set()
+    seconds, points, mosfets, unmeasured = 0.0, [], set(), 0
     for log in logs:
         text = read(log)
         if COMMAND_CPU.search(text):
@@ -98,9 +99,14 @@ def bench_cost(folder, bench):
             if bench in CYCLES:
                 points.append(accepted / CYCLES[bench])
             mosfets.add(count)
+        elif "No. of Data Rows" in text or "Note: Simulation executed from .control section" in text:
+            # the small-signal and switch decks print no rusage; their time stays in the rest of the run
+            unmeasured += 1
         else:
             raise CostError(f"{log}: neither ngspice's rusage nor a CPU time")
-    return len(logs), seconds, points, sorted(mosfets)
+    if unmeasured and unmeasured != len(logs):
+        raise CostError(f"{bench}: {unmeasured} of {len(logs)} runs printed no rusage")
+    return len(logs), None if unmeasured else seconds, points, sorted(mosfets)
 
 
 def table(root):
@@ -112,7 +118,7 @@ def table(root):
         for folder in sorted(path for path in glob.glob(os.path.join(spec, "*")) if os.path.isdir(path)):
             bench = os.path.basename(folder)
             runs, seconds, points, mosfets = bench_cost(folder, bench)
-            total += seconds
+            total += seconds or 0.0
             per_cycle = f"{min(points):.0f} to {max(points):.0f}" if points else ""
             if points and round(min(points)) == round(max(points)):
                 per_cycle = f"{min(points):.0f}"
@@ -127,20 +133,21 @@ def minutes(seconds):
 
 def section(rows, total, ci_seconds, commit, wall):
     lines = [
-        f"The CPU time of the clean-clone CI run of commit {commit} ({wall} on 8 cores), as user and system seconds. "
-        "A deck's runs are counted from ngspice's own rusage (netlist reading and analyses), a command bench's from the "
-        "CPU time that it prints for itself and its child processes.",
+        f"The clean-clone CI run of commit {commit} took {wall} on 8 cores. A deck's runs are counted from ngspice's "
+        "own rusage (netlist reading and analyses), which times a run by the clock, so on a loaded machine it is an upper "
+        "bound of the run's CPU seconds. A command bench's are the user and system seconds that it prints for itself and "
+        "its child processes. The whole run's are the user and system seconds that `.ci/run` takes with every process "
+        "that it waited for.",
         "",
         "| Configuration | Bench | Runs | Core-seconds | Accepted timepoints a cycle | MOSFETs a run |",
         "|---|---|---|---|---|---|",
     ]
     for config, bench, runs, seconds, per_cycle, mosfets in rows:
-        lines.append(f"| {config} | {bench} | {runs} | {seconds:,.0f} | {per_cycle} | {mosfets} |")
-    rest = ci_seconds - total
+        spent = "not printed" if seconds is None else f"{seconds:,.0f}"
+        lines.append(f"| {config} | {bench} | {runs} | {spent} | {per_cycle} | {mosfets} |")
     lines += [
-        f"| | the benches' runs | | {total:,.0f} | | |",
-        f"| | build, tests, DRC, LVS, extraction, planted faults and signoff itself | | {rest:,.0f} | | |",
-        f"| | the whole CI run | | {ci_seconds:,.0f} | | |",
+        f"| | the benches' runs that print their time | | {total:,.0f} | | |",
+        f"| | the whole CI run, planted faults, build and tests included | | {ci_seconds:,.0f} | | |",
         "",
         f"On 2 cores the same work would take about {minutes(ci_seconds / 2)} at best, half the core-seconds.",
     ]

@@ -137,7 +137,7 @@ Simulation
 ----------
 
 Signed-off solver settings off a tight reference
-   The whole-modulator deck of 8b2e18c ran Gear at the default ``reltol`` of 1e-3 with a step limit of a hundredth of a period. Judged on the loop opened at the DAC gates (``make cost-study``, +0.2 V), its states differed from a reference run of ``reltol=1e-4`` and a 400th of a period by 0.101 mV rms in x1 at tt in mode L and 0.129 mV in x2 at ss_cold, against 0.1 mV, and the fitted input offsets reached 10.3 uV at the first integrator and 86 uV at the second, against 10 uV. Newton's tolerance is ``reltol`` times the node voltage, about 0.9 mV on nodes at VCM, and the charge that each phase moves is only as good as that. KLU alone and coarser step limits were no better. The deck now runs ``reltol=1e-4`` with KLU and ``trtol`` raised from 7 to 70, which keeps the truncation-error control of the old setting, so the timepoints stay as they were while each one is converged ten times tighter. That setting came within 0.065 mV rms and 4.7 uV at the first integrator at tt and ss_cold in mode L and at tt in mode H, and took 7 % less CPU than the signed-off setting on the same open-loop deck. Its offset at the second integrator was still 10.6 to 38.8 uV, and the reference itself differs from a run of ``reltol=1e-5`` and an 800th of a period by 6.0 uV there, so that bound is not met by any setting tried and stays in ``signoff/pending``.
+   The whole-modulator deck of 8b2e18c ran Gear at the default ``reltol`` of 1e-3 with a step limit of a hundredth of a period. Judged on the loop opened at the DAC gates (``make cost-study``, +0.2 V), its states differed from a reference run of ``reltol=1e-4`` and a 400th of a period by 0.101 mV rms in x1 at tt in mode L and 0.129 mV in x2 at ss_cold, against 0.1 mV, and the fitted input offsets reached 10.3 uV at the first integrator and 86 uV at the second, against 10 uV. Newton's tolerance is ``reltol`` times the node voltage, about 0.9 mV on nodes at VCM, and the charge that each phase moves is only as good as that. KLU alone and coarser step limits were no better. The deck now runs ``reltol=1e-4`` with KLU and ``trtol`` raised from 7 to 70, which keeps the truncation-error control of the old setting, so the timepoints stay as they were while each one is converged ten times tighter. That setting came within 0.065 mV rms and 4.7 uV at the first integrator at tt and ss_cold in mode L and at tt in mode H, and took 7 % less CPU than the signed-off setting on the same open-loop deck. Its offset at the second integrator was still 10.6 to 38.8 uV, and the reference itself differs from a run of ``reltol=1e-5`` and an 800th of a period by 6.0 uV there and by 0.053 mV rms in x2, so that bound is not met by any setting tried and stays in ``signoff/pending``.
 
 One DAC step gained at the start of a phase 1 in the open loop
    In several open-loop runs x1 gained one whole DAC step, 0.16 V at tt and 0.18 V at ff_hot, at the clock edge that starts phase 1, with the DAC gates, p2d and the recorded bit the same as in the run without it (at tt in mode L under KLU with a 25th of a period, and under ``reltol=1e-4`` with ``trtol`` 35). Every setting at ff_hot took such a step at cycle 9, the reference included, while the closed-loop run that recorded the bits did not, and x2 then ran into the rails at -1.6 V, where the fitted drift no longer applies, so the study judges no setting at ff_hot. The step depends on the setting and the corner, not on the bits, and its cause was not found. A closed loop would correct such a step within a few cycles without a trace in any figure, which is why the settings are judged open-loop.

@@ -28,22 +28,24 @@ def rusage(analysis, accepted, mosfets, loading=0.5):
     ])
 
 
-def write(root, config, bench, run, text):
+def write(root, config, bench, run, text, log="run.log"):
     folder = root / "build" / "signoff" / config / "spec" / bench / run
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").write_text(text)
+    (folder / log).write_text(text)
     return folder
 
 
 def project(root):
     write(root, "gwasd2", "modulator", "tt_a", rusage(199.0, 52300, 229))
     write(root, "gwasd2", "modulator", "tt_b", rusage(99.0, 26150, 229))
-    match = write(root, "gwasd2", "model_match", "tt", "ok\nCPU time: 700.5 s in the bench and its child processes\n")
+    match = write(root, "gwasd2", "model_match", "tt", "ok\nCPU time: 700.5 s in the bench and its child processes\n",
+                  "command.log")
     inner = match / "transistor_+0.2"
     inner.mkdir()
     (inner / "modulator.log").write_text(rusage(300.0, 104600, 229))
-    write(root, "gwasd2", "decimator_flow", "tt", "0m0.01s 0m0.02s\n5m10.5s 1m0.5s\nroute_violations = 0\n")
+    write(root, "gwasd2", "decimator_flow", "tt", "0m0.01s 0m0.02s\n5m10.5s 1m0.5s\nroute_violations = 0\n", "command.log")
     write(root, "gwasd2_integrator1", "offset", "ff_hot_sample_1", rusage(69.0, 9400, 146))
+    write(root, "gwasd2", "ota1_ac", "tt_mode_0", "No. of Data Rows : 101\ngain_db = 67.5\n")
     (root / "build" / "ci").mkdir(parents=True)
     (root / "build" / "ci" / "times.txt").write_text("0m1.0s 0m2.0s\n100m0.0s 10m0.0s\n")
     (root / "README.md").write_text(f"# x\n\n{cost.README_BEGIN}\nold\n{cost.README_END}\n\nrest\n")
@@ -63,6 +65,8 @@ def test_known_answer(tmp_path):
     assert found["decimator_flow"][1] == pytest.approx(310.5 + 60.5)
     assert found["offset"][1] == pytest.approx(70.0)
     assert found["offset"][3] == "146"
+    # an ac deck prints no rusage, so its time is not counted
+    assert found["ota1_ac"][1] is None
     assert total == pytest.approx(300.0 + 700.5 + 371.0 + 70.0)
 
 
@@ -73,7 +77,8 @@ def test_readme_section(tmp_path):
     assert "old" not in text and text.endswith("rest\n")
     assert "| gwasd2 | modulator | 2 | 300 | 100 to 200 | 229 |" in text
     # 110 minutes of children's CPU in the CI run, and half of it on 2 cores
-    assert "| | the whole CI run | | 6,600 |" in text
+    assert "| | the whole CI run, planted faults, build and tests included | | 6,600 |" in text
+    assert "| gwasd2 | ota1_ac | 1 | not printed |" in text
     assert "about 55 min 0 s" in text
 
 
