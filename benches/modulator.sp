@@ -51,8 +51,8 @@ adec [clk_d rst_d mode_d bit_d] [dout25 dout24 dout23 dout22 dout21 dout20 dout1
 .ic v(xdut.cmfb1)={rail1} v(xdut.cmfb2)={rail2}
 
 * gear, because trapezoidal ringing through the comparator's regeneration flipped decisions of up to 0.19 V
-* reltol 1e-4 because newton's tolerance of reltol times 0.9 V at vcm left the states off a tight reference
-* by up to 86 uV a cycle at the second integrator's input; trtol 70 keeps the timestep control of reltol 1e-3
+* reltol 1e-4, because newton's tolerance of reltol times 0.9 V at vcm left the states off a tight reference
+* by a fitted input offset of up to 86 uV at the second integrator; trtol 70 keeps the timestep control of reltol 1e-3
 .options method=gear klu reltol=1e-4
 .tran {tclk/400} {tstop} 0 {tclk/100}
 

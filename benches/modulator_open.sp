@@ -8,7 +8,7 @@ gwasd2 modulator with the loop opened at the dac gates, for judging solver setti
 .include spice/gwasd2_integrator2.sp
 .include spice/gwasd2_comparator.sp
 
-* the recorded decisions as sources vdrivep and vdriven, written beside the deck by study/solver.py
+* the recorded decisions as sources vdrivep and vdriven, written beside the deck by study/cost.py
 .include drive.sp
 
 .param vin=0 mode=0

@@ -143,4 +143,4 @@ One DAC step gained at the start of a phase 1 in the open loop
    In several open-loop runs x1 gained one whole DAC step, 0.16 V at tt and 0.18 V at ff_hot, at the clock edge that starts phase 1, with the DAC gates, p2d and the recorded bit the same as in the run without it (at tt in mode L under KLU with a 25th of a period, and under ``reltol=1e-4`` with ``trtol`` 35). Every setting at ff_hot took such a step at cycle 9, the reference included, while the closed-loop run that recorded the bits did not, and x2 then ran into the rails at -1.6 V, where the fitted drift no longer applies, so the study judges no setting at ff_hot. The step depends on the setting and the corner, not on the bits, and its cause was not found. A closed loop would correct such a step within a few cycles without a trace in any figure, which is why the settings are judged open-loop.
 
 Merged fingers moved six decisions
-   The closed-loop transient at tt, mode L, +0.2 V took the same 218 decisions on Magic's fingers and on the merged netlist, then six differed from cycle 219 on, where x2 was within 3 mV of zero, with the same density. With the loop opened on the same bits the two netlists differ by 0.034 mV rms in x1 and 0.119 mV in x2, with fitted offsets of 2.1 and -30.5 uV, which is within the spread between solver settings, and the offset deck with mismatch off gives the same offset within 0.5 uV and the same common mode within 0.024 mV.
+   The closed-loop transient at tt, mode L, +0.2 V took the same 218 decisions on Magic's fingers and on the merged netlist, then six differed from cycle 219 on, where x2 was within 3 mV of zero, with the same density. With the loop opened on the same bits the two netlists differ by 0.034 mV rms in x1 and 0.119 mV in x2, with fitted offsets of 2.1 and -30.5 uV, which is within the spread between solver settings, and the offset deck with mismatch off gives the same offset within 0.5 uV and the same common mode within 0.024 mV. The noise estimate did move: at ff_hot in mode L the sampled wideband term rose from 6.86 to 7.22 uV on the merged netlist, with the same in-band term, and the estimate from 15.36 to 15.53 uV. Its cause in the device models was not looked into.

@@ -177,7 +177,7 @@ Seven whole-modulator transients of every CI run repeat another bench's run bit 
 
 Magic writes one MOSFET a finger. `make merged` runs `signoff extract` on the drawn cells and writes each one's netlist with the parallel fingers of a device (same four nets, model, W and L) as one instance with `nf` fingers, its width and junction areas and perimeters summed (`layout/merge_fingers.py`). Both configurations simulate these files through the cells' `extracted` keys. The first integrator's 139 MOSFETs become 66 and OTA1's 113 become 40, so the whole modulator simulates 267 MOSFETs in place of 340. The layout faults rebuild the merged netlists from the patched layout, and the array-unit fault, whose layout no longer matches, must leave none behind.
 
-The study of `make cost-study` compared the two netlists at tt, mode L, +0.2 V (runs of commit 02c60fa, five at once on 8 cores, CPU from ngspice's rusage). The closed-loop transient took 350 s of CPU on the merged netlist against 460 s on the fingers, with the same density of 0.75, headroom of 0.7630 and 0.7631 V, output common-mode error of -6.657 and -6.645 mV, and power of 61.615 and 61.614 uW. The first 218 decisions were equal, and six differed from cycle 219 on, where x2 was within 3 mV of zero. With the loop opened on the same recorded bits (below), the two netlists differ by 0.034 mV rms in x1 and 0.119 mV in x2 after fitted input offsets of 2.1 uV (first integrator) and -30.5 uV (second), which is within the spread between solver settings. The offset deck at tt with mismatch off gives an offset of -0.2042 and -0.2037 mV and OTA1's phase-1 and phase-2 common mode within 0.024 mV of each other. The kit scales threshold mismatch as 1/sqrt(l w mult) with w an instance's total width, so a merged device has its fingers' statistics, but every seed draws other values once the instances change, so no two sets of seeds are compared.
+The study of `make cost-study` compared the two netlists at tt, mode L, +0.2 V (runs of commit 02c60fa, five at once on 8 cores, CPU from ngspice's rusage). The closed-loop transient took 350 s of CPU on the merged netlist against 460 s on the fingers, with the same density of 0.75, headroom of 0.7630 and 0.7631 V, output common-mode error of -6.657 and -6.645 mV, and power of 61.615 and 61.614 uW. The first 218 decisions were equal, and six differed from cycle 219 on, where x2 was within 3 mV of zero. With the loop opened on the same recorded bits (below), the two netlists differ by 0.034 mV rms in x1 and 0.119 mV in x2 after fitted input offsets of 2.1 uV (first integrator) and -30.5 uV (second), which is within the spread between solver settings. The offset deck at tt with mismatch off gives an offset of -0.2042 and -0.2037 mV and OTA1's phase-1 and phase-2 common mode within 0.024 mV of each other. The noise deck at ff_hot in mode L (`signoff sim`, one run on each netlist after the CI run) gives the same in-band term of 10.03 uV, but its sampled wideband term rises from 6.86 to 7.22 uV on the merged netlist, so the estimate rose from 15.36 to 15.53 uV. The cause in the kit's device models was not looked into. The kit scales threshold mismatch as 1/sqrt(l w mult) with w an instance's total width, so a merged device has its fingers' statistics, but every seed draws other values once the instances change, so no two sets of seeds are compared.
 
 ### Solver settings
 
