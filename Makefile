@@ -5,7 +5,7 @@ VIN ?= 0.1
 MODE ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
-.PHONY: all setup build layout merged rtl wiring crossings cost-study flow run test signoff lock clean decimator model bits results plots cost
+.PHONY: all setup build layout merged rtl wiring crossings cost-study offset-sources flow run test signoff lock clean decimator model bits results plots cost
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -59,11 +59,18 @@ crossings: build
 cost-study: build
 	$(PYTHON) -m study.cost
 
+# each device group's share of the offset variance at tt on the extracted core, outside CI
+offset-sources: build
+	$(PYTHON) -m study.offset_sources
+
 flow:
 	rm -rf build/flow
 	flow/run.sh build/flow
 
+# one whole-modulator transient took 5 to 7 minutes at tt on one core of this machine
 run: build
+	@echo "make run: the whole modulator on transistors at tt, $(VIN) V DC in mode $(if $(filter 1,$(MODE)),H,L), 256 cycles after reset"
+	@echo "make run: one ngspice transient of about 5 to 7 minutes, silent until it ends"
 	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) --at mode=$(MODE)
 	@echo "bitstream, cycles 1 to 256:"
 	@cat $(SIM)/tt_*/bitstream.txt

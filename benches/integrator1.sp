@@ -1,10 +1,13 @@
-gwasd2 first integrator alone, gain G1 from its steps with the DAC alternating
+gwasd2 first integrator alone, gain G1 from its steps with the DAC alternating and the input reversing
 
 .param mode=1
 .param vin=0.03
 .param tclk={mode > 0.5 ? 1/1.024e6 : 1/256e3}
 .param trst={4.75*tclk}
-.param tstop={32*tclk}
+.param tstop={48*tclk}
+
+* the input reverses every second step in the middle of phase 2, while Cs1 is off it
+.param tflip={17.25*tclk}
 
 xint vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb x1p x1n gwasd2_integrator1
 xbias vdd 0 ibias mode ib1 ib2 gwasd2_bias
@@ -34,10 +37,10 @@ vvcm vcm_src 0 0.9
 rcm vcm_src vcm 100
 ccm vcm 0 100p
 
-* input held at vin, 1 kohm per side
-vinp_src vinp_s 0 {0.9 + vin/2}
+* input at vin and -vin in turn, 1 kohm per side
+vinp_src vinp_s 0 pulse({0.9 + vin/2} {0.9 - vin/2} {tflip} 2n 2n {2*tclk-2n} {4*tclk})
 rinp vinp_s vinp 1k
-vinn_src vinn_s 0 {0.9 - vin/2}
+vinn_src vinn_s 0 pulse({0.9 - vin/2} {0.9 + vin/2} {tflip} 2n 2n {2*tclk-2n} {4*tclk})
 rinn vinn_s vinn 1k
 
 * square wave for the dac comparator, edges in the middle of phase 2, 1 kohm per side
@@ -66,93 +69,35 @@ cbit bit 0 10f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(dp) v(dn) v(p1) v(p2) v(vdd) v(mode_src)
+save v(x1p) v(x1n) v(dp) v(dn) v(p1) v(p2) v(vdd) v(mode_src) v(vinp_s) v(vinn_s)
 run
 rusage all
 inventory
 
-* cycle k starts at the rising clock edge of (k + 4.5) periods; phase 2 is the clock's low half
-* x1 is read 5 ns before the end of phase 2, where the second integrator takes it, and y in the
-* middle of the phase 2 that the step in between integrates
-* 16 steps from the end of cycle 10, because in mode L the first steps after reset came out up to twice their size
+* cycle n starts at the rising clock edge of (n + 4.5) periods and phase 2 is the clock's low half
+* x1 is read 5 ns before the end of phase 2, where the second integrator takes it, from the end of
+* cycle 10, because in mode L the first steps after reset came out up to twice their size
 let vdd0 = v(vdd)[0]
 let tclk = 1/1.024e6
 if v(mode_src)[0] < 0.5 * vdd0
   let tclk = 1/256e3
 end
-let vr = 0.4
-let steps = 16
-let first = 16.5
-let sumdy = 0
-let undecided = 0
-let repeats = 0
-let unread = 0
-let yprev = 0
-let k = 0
-let xnow = 1e9
+let vin = v(vinp_s)[0] - v(vinn_s)[0]
 let xdiff = v(x1p) - v(x1n)
-let tnow = (first - 1) * tclk - 5e-9
-meas tran xnow find xdiff at=$&tnow
-if abs(xnow) > 1
-  let unread = unread + 1
-end
-* a failed meas keeps its old value, so each starts from one that no run gives
-while k < steps
-  let tmid = (first - 0.5 + k) * tclk + tclk / 4
-  let tnext = (first + k) * tclk - 5e-9
-  let dpv = -1
-  let dnv = -1
-  let xnext = 1e9
-  meas tran dpv find v(dp) at=$&tmid
-  meas tran dnv find v(dn) at=$&tmid
-  meas tran xnext find xdiff at=$&tnext
-  if abs(xnext) > 1
-    let unread = unread + 1
-  end
-  let y = 0
-  if dpv > 0.9 * vdd0
-    if dnv < 0.1 * vdd0
-      let y = 1
-    end
-  end
-  if dnv > 0.9 * vdd0
-    if dpv < 0.1 * vdd0
-      let y = -1
-    end
-  end
-  if y = 0
-    let undecided = undecided + 1
-  end
-  if y = yprev
-    let repeats = repeats + 1
-  end
-  let yprev = y
-  let sumdy = sumdy + (xnext - xnow) * y
-  let xnow = xnext
-  let k = k + 1
-end
+let first = 16.5
+let lag = 0.5
+let steps = 32
+let flip = 2
+.endc
+.include benches/gain_steps_control.sp
+.control
 
-* the step is G1 (vin - y Vr), so with y alternating the input drops out of the sum
-let g1 = -sumdy / (steps * vr)
-echo "$&steps steps: $&undecided undecided dac gates, $&repeats repeated bits, x1 after them $&xnow V"
-* a transient fallback of the operating point would leave the clock undecided at time zero
-if v(p1)[0] > 0.1 * vdd0
-  let unread = unread + 1
-end
-if v(p2)[0] < 0.9 * vdd0
-  let unread = unread + 1
-end
-if unread > 0
-  echo "no figure: a state was not read or the clock started undecided"
-end
-if undecided > 0
-  echo "no figure: a dac gate was not decided in phase 2"
-end
-if repeats > 0
-  echo "no figure: the dac did not alternate"
-end
-if unread + undecided + repeats = 0
+* a step is G1 (vin + vos - y Vr), so the alternating dac gives G1 and the reversing input vos
+if valid
+  let g1 = -sumdy / (steps * vr)
+  let offset_mv = 1e3 * sumd / (steps * g1)
   echo "g1 = $&g1"
+  echo "input-referred offset of the steps: $&offset_mv mV"
 end
 .endc
 .end

@@ -1,10 +1,13 @@
-gwasd2 second integrator alone, gains G2 and G3 from its steps with the DAC alternating
+gwasd2 second integrator alone, gains G2 and G3 from its steps with the DAC alternating and x1 reversing
 
 .param mode=1
 .param x1in=0.03
 .param tclk={mode > 0.5 ? 1/1.024e6 : 1/256e3}
 .param trst={4.75*tclk}
-.param tstop={32*tclk}
+.param tstop={48*tclk}
+
+* x1 reverses every second step in the middle of phase 1, while C_I2 is off it
+.param tflip={16.75*tclk}
 
 xint vdd 0 x1p x1n vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib2 cmfb x2p x2n gwasd2_integrator2
 xbias vdd 0 ibias mode ib1 ib2 gwasd2_bias
@@ -32,10 +35,10 @@ vvcm vcm_src 0 0.9
 rcm vcm_src vcm 100
 ccm vcm 0 100p
 
-* x1 held at x1in, 1 kohm per side
-vx1p x1p_src 0 {0.9 + x1in/2}
+* x1 at x1in and -x1in in turn, 1 kohm per side
+vx1p x1p_src 0 pulse({0.9 + x1in/2} {0.9 - x1in/2} {tflip} 2n 2n {2*tclk-2n} {4*tclk})
 rx1p x1p_src x1p 1k
-vx1n x1n_src 0 {0.9 - x1in/2}
+vx1n x1n_src 0 pulse({0.9 - x1in/2} {0.9 + x1in/2} {tflip} 2n 2n {2*tclk-2n} {4*tclk})
 rx1n x1n_src x1n 1k
 
 * square wave for the dac comparator, edges in the middle of phase 2, 1 kohm per side
@@ -72,93 +75,32 @@ run
 rusage all
 inventory
 
-* cycle k starts at the rising clock edge of (k + 4.5) periods; phase 1 is the clock's high half
-* x2 is read 5 ns before the end of phase 1, where the comparator takes it, and y in the middle
-* of the phase 2 that the step in between integrates
-* 16 steps from the end of cycle 10, because in mode L the first steps after reset came out up to twice their size
+* cycle n starts at the rising clock edge of (n + 4.5) periods and phase 1 is the clock's high half
+* x2 is read 5 ns before the end of phase 1, where the comparator takes it, from cycle 10, because
+* in mode L the first steps after reset came out up to twice their size
 let vdd0 = v(vdd)[0]
 let tclk = 1/1.024e6
 if v(mode_src)[0] < 0.5 * vdd0
   let tclk = 1/256e3
 end
 let x1in = v(x1p_src)[0] - v(x1n_src)[0]
-let vr = 0.4
-let steps = 16
-let first = 16
-let sumdy = 0
-let sumd = 0
-let undecided = 0
-let repeats = 0
-let unread = 0
-let yprev = 0
-let k = 0
-let xnow = 1e9
 let xdiff = v(x2p) - v(x2n)
-let tnow = (first - 1) * tclk - 5e-9
-meas tran xnow find xdiff at=$&tnow
-if abs(xnow) > 1
-  let unread = unread + 1
-end
-* a failed meas keeps its old value, so each starts from one that no run gives
-while k < steps
-  let tmid = (first - 1 + k) * tclk + tclk / 4
-  let tnext = (first + k) * tclk - 5e-9
-  let dpv = -1
-  let dnv = -1
-  let xnext = 1e9
-  meas tran dpv find v(dp) at=$&tmid
-  meas tran dnv find v(dn) at=$&tmid
-  meas tran xnext find xdiff at=$&tnext
-  if abs(xnext) > 1
-    let unread = unread + 1
-  end
-  let y = 0
-  if dpv > 0.9 * vdd0
-    if dnv < 0.1 * vdd0
-      let y = 1
-    end
-  end
-  if dnv > 0.9 * vdd0
-    if dpv < 0.1 * vdd0
-      let y = -1
-    end
-  end
-  if y = 0
-    let undecided = undecided + 1
-  end
-  if y = yprev
-    let repeats = repeats + 1
-  end
-  let yprev = y
-  let sumdy = sumdy + (xnext - xnow) * y
-  let sumd = sumd + (xnext - xnow)
-  let xnow = xnext
-  let k = k + 1
-end
+let first = 16
+let lag = 1
+let steps = 32
+let flip = 2
+.endc
+.include benches/gain_steps_control.sp
+.control
 
-* the step is G2 (x1 - G3 y Vr), so with y alternating the drift gives G2 and the alternation G2 G3
-let g2 = sumd / (steps * x1in)
-let g3 = -sumdy / (steps * vr * g2)
-echo "$&steps steps: $&undecided undecided dac gates, $&repeats repeated bits, x2 after them $&xnow V"
-* a transient fallback of the operating point would leave the clock undecided at time zero
-if v(p1)[0] > 0.1 * vdd0
-  let unread = unread + 1
-end
-if v(p2)[0] < 0.9 * vdd0
-  let unread = unread + 1
-end
-if unread > 0
-  echo "no figure: a state was not read or the clock started undecided"
-end
-if undecided > 0
-  echo "no figure: a dac gate was not decided in phase 2"
-end
-if repeats > 0
-  echo "no figure: the dac did not alternate"
-end
-if unread + undecided + repeats = 0
+* a step is G2 (x1 + vos - G3 y Vr), so the reversing x1 gives G2 and vos, and the alternating dac G2 G3
+if valid
+  let g2 = sumds / (steps * x1in)
+  let g3 = -sumdy / (steps * vr * g2)
+  let offset_mv = 1e3 * sumd / (steps * g2)
   echo "g2 = $&g2"
   echo "g3 = $&g3"
+  echo "input-referred offset of the steps: $&offset_mv mV"
 end
 .endc
 .end

@@ -1,11 +1,11 @@
-gwasd2 stress, whole loop on transistors: overload, recovery and a change from mode L to mode H
+gwasd2 stress, whole loop on transistors: overload, recovery, a change from mode L to mode H and an overload in mode H
 .include spice/gwasd2_modulator.sp
 
 * cycle 1 starts at the first rising clock edge after rst falls, and cycle n of mode L at (4.5 + n) tclk
 .param tclk={1/256e3}
 .param tfast={1/1.024e6}
 .param trst={4.75*tclk}
-.param vin1=0.1 vin2=-0.6 vin3=-0.1
+.param vin1=0.1 vin2=-0.6 vin3=-0.1 vin4=0.6 vin5=0.35
 
 * the input steps in the middle of phase 2, while Cs1 is off the input, so that every cycle samples one level:
 * -0.6 V from cycle 33, -0.1 V from cycle 81
@@ -14,7 +14,12 @@ gwasd2 stress, whole loop on transistors: overload, recovery and a change from m
 
 * mode L ends with the whole phase 2 of cycle 160, and the first mode-H cycle starts where cycle 161 of mode L would
 .param tchange={165.5*tclk}
-.param tstop={tchange + 128*tfast}
+
+* mode H cycle n starts at tchange + (n - 161) tfast, and the input steps in the middle of its phase 2 as in mode L:
+* +0.6 V from cycle 289, +0.35 V from cycle 337 to the end of cycle 496
+.param tover_h={tchange + 127.75*tfast}
+.param tback_h={tchange + 175.75*tfast}
+.param tstop={tchange + 336*tfast}
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk mode rst bit gwasd2_modulator
 
@@ -35,10 +40,14 @@ ccm vcm 0 100p
 
 * input, 1 kohm per side, 2 ns steps
 vinp_src vinp_s 0 pwl(0 {0.9 + vin1/2} {tover} {0.9 + vin1/2} {tover + 2n} {0.9 + vin2/2}
-+ {tback} {0.9 + vin2/2} {tback + 2n} {0.9 + vin3/2})
++ {tback} {0.9 + vin2/2} {tback + 2n} {0.9 + vin3/2}
++ {tover_h} {0.9 + vin3/2} {tover_h + 2n} {0.9 + vin4/2}
++ {tback_h} {0.9 + vin4/2} {tback_h + 2n} {0.9 + vin5/2})
 rinp vinp_s vinp 1k
 vinn_src vinn_s 0 pwl(0 {0.9 - vin1/2} {tover} {0.9 - vin1/2} {tover + 2n} {0.9 - vin2/2}
-+ {tback} {0.9 - vin2/2} {tback + 2n} {0.9 - vin3/2})
++ {tback} {0.9 - vin2/2} {tback + 2n} {0.9 - vin3/2}
++ {tover_h} {0.9 - vin3/2} {tover_h + 2n} {0.9 - vin4/2}
++ {tback_h} {0.9 - vin4/2} {tback_h + 2n} {0.9 - vin5/2})
 rinn vinn_s vinn 1k
 
 * clock, 165 pulses at 256 kHz (five while rst is high, then cycles 1 to 160) and then 1.024 MHz, through 50 ohm with 2 ns edges

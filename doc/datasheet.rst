@@ -177,90 +177,67 @@ Offset
 
 The first integrator has no trim. Over the 20 mismatch seeds of the offset row at tt, on the extracted core, the signed input-referred offset has a mean of -0.09 mV and a standard deviation of 1.49 mV, and its largest magnitude is 3.01 mV (``signoff sim`` of the offset bench on commit 7654ff2). The worst magnitude of the CI run is in the results below. OTA1's output common mode stays within -5.6 to +1.5 mV of VCM late in phase 1 and within -8.0 to -1.2 mV late in phase 2 over the same seeds.
 
-The budget below takes the operating point at tt from ``.op`` on the schematic (gm of 88.4 uS for an input device, 26.9 uS for a PMOS source and 18.8 uS for a folding source) and the kit's lvt PMOS threshold mismatch constant of 13.89 mV um for these bins. The kit's combined models that the benches load draw with 10.89 mV um, so the simulated spread should come out about 1.28 times below the first column. The 20 seeds give 1.49 mV, above both columns. The standard deviation of 20 draws lies within 0.68 to 1.31 times the true one at 95 %, so the seeds put the true value between 1.13 and 2.18 mV, just above the 1.09 mV that the budget gives at the models' constant. The difference is not explained.
+The budget below comes from each device's threshold sensitivity, taken from the offset deck on the extracted core with that device's threshold moved by twice its sigma and mismatch otherwise off, times the sigma that the kit's combined models draw for its geometry (``make offset-sources`` on commit 6e96f55, an estimate, with every device in ``doc/offset_sources.rst``). In these models only the threshold varies under mismatch, with 10.89 mV um for the lvt PMOS and 3.356 mV um for the NMOS.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Devices
-     - Sigma at 13.89 mV um
-     - Sigma at 10.89 mV um
+     - Sigma
+     - Share of the variance
    * - input pair
-     - 240 um2 each
-     - 1.27 mV
-     - 0.99 mV
-   * - PMOS sources, through gm_ps / gm_p = 0.30
-     - 128 um2 each
+     - 240 um by 1 um lvt PMOS
+     - 0.96 mV
+     - 67 %
+   * - NMOS folding sources
+     - 8.01 um by 6 um
      - 0.53 mV
-     - 0.41 mV
-   * - NMOS folding sources, through gm_n / gm_p = 0.21
-     - 48 um2 each
-     - 0.15 mV
-     - 0.15 mV
+     - 21 %
+   * - PMOS sources
+     - 32 um by 4 um lvt PMOS
+     - 0.39 mV
+     - 11 %
+   * - cascodes
+     - two NMOS, two PMOS
+     - 0.13 mV
+     - 1.1 %
    * - switch charge injection
-     - p1 and p2 top-plate switches, about 0.14 fC into 1 pF
-     - 0.14 mV
-     - 0.11 mV
+     - mostly the PMOS halves of the four top-plate switches
+     - 0.09 mV
+     - 0.6 %
+   * - every other device of the integrator, clock and bias, and the capacitors
+     -
+     - under 0.02 mV
+     - under 0.1 %
    * - total
      -
-     - 1.39 mV
-     - 1.09 mV
+     - 1.18 mV
+     - 100 %
 
-The folding-source term uses the NMOS constant of 3.356 mV um. The kit also holds 7.356 mV um for other NMOS bins, which would raise that term to 0.32 mV.
+The folding sources move the offset by 0.78 mV per mV of threshold in the transient, three times their gm ratio to an input device at the deck's operating point (0.25), and the first budget of 1.09 mV took that ratio. Why the transient weighs them more was not looked into. Each of the 20 seeds' offsets follows from its own draws through these sensitivities within 0.03 mV. On the merged netlist those seeds give a sigma of 1.73 mV (1.31 to 2.53 mV at 95 %), where the 1.49 mV above came from Magic's own netlist, because a seed draws other values once the instances change. The difference from 1.18 mV lies in these seeds' input-pair draws, whose spread is 1.5 times the expected one. The 6 mV limit on the magnitude is 5.1 times the estimated sigma and 3.5 times that of these seeds.
 
 Overload and mode change
 ------------------------
 
-An input beyond the full scale of 0.4 V differential overloads the loop. The bitstream then holds at all zeros or all ones, both integrators sit at their output limits, and once the overload lasts longer than three words the decimator reads -2^24 or +2^24 exactly. The loop leaves overload by itself when the input returns inside full scale, and it does not lock.
+An input beyond the full scale of 0.4 V differential overloads the loop. The bitstream then holds at all zeros or all ones, both integrators sit at their output limits, and once the overload lasts longer than three words the decimator reads -2^24 or +2^24 exactly. The loop leaves overload by itself when the input returns inside full scale. Every return run on transistors or in the model, up to 0.35 V of either sign in either mode, recovered without lock.
 
 ``mode`` is meant to change together with the clock, on the first rising edge at the new rate, after the last cycle at the old rate has run whole. The decimator restarts its count on the change and holds ``valid`` low for the next three words.
 
-The stress testbench runs both events in one transient at each corner. After reset it holds +0.1 V in mode L for 32 cycles, -0.6 V for 48 cycles and -0.1 V for 80 cycles. It then changes to mode H, with the clock going from 256 kHz to 1.024 MHz, for 128 cycles at -0.1 V. The figures below come from one run a corner (``signoff sim`` on the shielded core, first integrator and OTA1 extracted). The results table gives those of the CI run.
+The stress testbench runs these events in one transient of 496 cycles at each corner. After reset it holds +0.1 V in mode L for 32 cycles, -0.6 V for 48 cycles and -0.1 V for 80 cycles. It then changes to mode H, with the clock going from 256 kHz to 1.024 MHz, for 128 cycles at -0.1 V, and then overloads at +0.6 V for 48 cycles and returns to +0.35 V for 160 cycles. Each figure reads its own segment. A 32-cycle window holds the density where its ones are within one count of the expected number and it holds at least one minority decision, so an all-ones window never counts at +0.35 V. The figures below come from the CI run of |run|, with the first integrator and OTA1 extracted.
 
-.. list-table::
-   :header-rows: 1
+STRESS_TABLE
 
-   * - Figure
-     - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - cycles from the return to -0.1 V to the start of the first 32-cycle window from which every window holds 11 to 13 ones
-     - ``overload_recovery``
-     - at most 40
-     - 31
-     - 24
-     - 29
-   * - 32 equal decisions in a row after the return
-     - ``overload_lock``
-     - none
-     - none
-     - none
-     - none
-   * - mode-H cycles until the output common mode of both OTAs stays within 50 mV of VCM
-     - ``mode_change_settle``
-     - at most 8
-     - 5
-     - 5
-     - 6
-   * - ones density over the last 96 mode-H cycles, off 0.375
-     - ``mode_change_density``
-     - at most 0.02
-     - 0
-     - 0
-     - 0
-   * - least distance of an integrator output from a rail in overload
-     - ``overload_rail_distance``
-     - none
-     - -0.101 V
-     - -0.078 V
-     - 0.016 V
+A negative rail distance is an edge spike past a rail at the start of a phase. Between edges the outputs sit within a few mV of the rails. At the change of mode OTA1's output common mode jumps by 0.20 to 0.46 V and falls back by about a third each cycle. Near full scale the integrators unwind slowly, because the loop's net step is the small difference between the input and the reference, so after the return to +0.35 V the ones run on for about 90 cycles before the first zero.
 
-A negative rail distance is an edge spike past a rail at the start of a phase. Between edges the outputs sit within a few mV of the rails. After the return from overload the zeros run on for 21 to 23 cycles, and the windows then overshoot to 14 or 15 ones before they settle. At the change of mode OTA1's output common mode jumps by 0.20 to 0.46 V and falls back by about a third each cycle.
+Recovery against the return level comes from the model, with its noise off, after 48 cycles of overload at 0.6 V of the return's sign (figure below). The model takes each OTA's hard clip and its summing-node error from the swing out to that clip from the slew deck at the same corner, so that it unwinds as the transistors do near the rails. The stress rows bound the transistors' return to +0.35 V in mode H by the model's figure at the same corner plus 16 cycles.
 
-Each word weighs the last 3R bits, so any step of the input spoils three words. The disturbance after a return from overload lasts at most 40 cycles, which is less than R, so one more word can be spoiled when the return falls late in a word period.
+.. figure:: overload_recovery.png
+   :width: 90 %
+
+   Cycles from the return to the first 32-cycle window from which every window holds the density, against the return level, from the model at each corner (lines) and from the stress transients (points), CI run of |run|. The model's returns start from reset into 48 cycles of overload. The transistors reach their returns through the earlier segments of the stress run.
+
+Each word weighs the last 3R bits, so any step of the input spoils three words. A recovery of fewer than R cycles (256 in mode L, 128 in mode H) spoils at most one more word when the return falls late in a word period.
 
 .. list-table::
    :header-rows: 1
@@ -268,14 +245,14 @@ Each word weighs the last 3R bits, so any step of the input spoils three words. 
    * - Event
      - Words to discard, mode L
      - Words to discard, mode H
-   * - return from overload inside full scale
+   * - return from overload to 0.35 V or less
      - 4 (4 ms)
-     - 4 (0.5 ms), not run in mode H
+     - 4 (0.5 ms)
    * - change from mode L to mode H
      - none beyond the three with ``valid`` low
      - the same
 
-The first valid word after a change of mode weighs only bits from R clocks after the change onward, far beyond the 8 cycles in which the common mode settles. Overload in mode H, a positive overload and a change from mode H to mode L are not judged by any row. One run at tt with the overload at +0.6 V and the return to +0.1 V gave a recovery of 26 cycles and no lock.
+The first valid word after a change of mode weighs only bits from R clocks after the change onward, far beyond the 8 cycles in which the common mode settles. A change from mode H to mode L is not judged by any row.
 
 Power
 -----
@@ -373,7 +350,7 @@ The noise figures are estimates. ngspice has no periodic noise analysis and its 
 
 Only the first integrator and OTA1 are drawn, and their extraction holds capacitance only. OTA2, the second integrator, the comparator, the clock generator and the bias block are simulated from their schematics with estimated wire loads. The decimator's GDS comes from the stock flow, but there is no chip-level layout that places it beside the modulator.
 
-The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model takes G1, G2 and G3 from the integrator gain benches and its OTA, noise and comparator figures from block simulations at the same corner. It is checked against the transistors in three ways. The ones density at -0.2, 0 and +0.2 V in mode L must agree (row ``model_match``). Driven by each of those transistor runs' own bits, its x1 and x2 must follow the transistors' within 1 mV rms over cycles 33 to 256 (rows ``model_state`` and ``model_state_step``), with one fitted input offset per integrator and its noise off. Its in-band noise, from its own bitstream with and without its noise sources, must lie within 1 dB of the noise estimate (rows ``model_noise_l`` and ``model_noise_h``). The state rows hardly see OTA1's DC gain, whose mean leak the fitted offset takes up, and a model without its sampled wideband noise term would still pass the noise rows at -0.96 dB.
+The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model takes G1, G2 and G3 from the integrator gain benches and its OTA, noise and comparator figures from block simulations at the same corner. The gain benches reverse their input every second step while the DAC alternates, so that the integrator's own offset and its finite-gain leak stay out of the gains. The model is checked against the transistors in four ways. The ones density at -0.2, 0 and +0.2 V in mode L must agree (row ``model_match``). Driven by each of those transistor runs' own bits, its x1 and x2 must follow the transistors' within 1 mV rms over cycles 33 to 256 (rows ``model_state`` and ``model_state_step``), with one fitted input offset per integrator and its noise off. A true offset does not depend on the input, so the first integrator's fitted offset may move by at most 0.1 mV over the three inputs and the second's by at most 0.5 mV (rows ``model_offset1_spread`` and ``model_offset2_spread``). That bounds the model's input gain against the transistors' to 0.025 % at the first integrator and its G3 to 0.00125 at the second. Its in-band noise, from its own bitstream with and without its noise sources, must lie within 0.5 dB of the noise estimate (rows ``model_noise_l`` and ``model_noise_h``), which a model without its sampled wideband noise term fails at -0.96 dB. The state rows hardly see OTA1's DC gain, whose mean leak the fitted offset takes up. The first integrator's input gain equals its DAC gain in the loop to better than 0.01 % at every corner (the spread of its fitted offset), which is finer than the gain bench resolves, so the model uses G1 for both.
 
 Every item that is open in ``signoff/pending`` is listed below with its best figure in the run of the results table.
 

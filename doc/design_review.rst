@@ -276,3 +276,43 @@ These cases were found in a clean-clone CI run of commit 8b2e18c, which spent 17
      - serious
      - The merge is shown with mismatch off, on the offset deck, and with the loop open on the same recorded bits.
      - the study's table
+
+Review of the model's state comparison, the overload and the offset
+--------------------------------------------------------------------
+
+These cases were found in a review of commit 8b2e18c, with transistor probes and model runs on the same commit, and in the review of the plan that answered them. None of them failed a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The state rows fit one input offset per integrator at each DC input, and at DC a gain error is a constant, so a model input gain of 0.95 left no state error at all. The 0.5 % difference between the gain benches' G2 and G3 and the loop's had no cause.
+     - misleading
+     - ``model_match`` prints both fitted offsets for each input, and two rows bound their spread over the inputs at 0.1 and 0.5 mV. The cause of the 0.5 % was the gain bench's single-sided drift, and both gain benches now reverse their input every second step (``doc/failures.rst``).
+     - rows ``model_offset1_spread`` and ``model_offset2_spread``, and ``tests/test_model_match.py`` (a model input gain of 0.95 reads 20 mV of spread)
+   * - 35
+     - The stress run returned from overload to -0.1 V only, where x1 unwinds fastest, while the datasheet stated recovery within 40 cycles for any return inside full scale.
+     - misleading
+     - A second overload at +0.6 V in mode H with a return to +0.35 V for 160 cycles, with rows bounded from the model at each corner, and the model's recovery against return level in the datasheet. The model first recovered in 39 cycles against the transistors' 57 at tt, and now takes each OTA's hard clip and summing-node error near it from the slew deck (``doc/failures.rst``).
+     - rows ``overload_h_recovery_tt``, ``overload_h_recovery_ss_cold``, ``overload_h_recovery_ff_hot`` and ``overload_h_lock``, the model's curve in the datasheet, and ``tests/test_stress.py`` and ``tests/test_model_recovery.py``
+   * - 36
+     - The offset's signed sigma of 1.49 mV is above its budget of 1.09 mV, with no cause found.
+     - minor
+     - Each device group's share of the offset variance, from ``make offset-sources``, with the budget restated in the datasheet.
+     - ``doc/offset_sources.rst`` and the datasheet's offset section
+   * - 37
+     - The model noise rows passed a model without its sampled wideband noise term at -0.96 dB against bounds of 1 dB.
+     - misleading
+     - Bounds of -0.5 to +0.5 dB.
+     - rows ``model_noise_l`` and ``model_noise_h``
+   * - 41
+     - An overload appended to the stress run would have read as lock, because the lock figure read every window to the end of the record, and a window within one count of a density near full scale passed when it held no minority decision at all.
+     - serious
+     - Each figure reads its own segment, and a held window must hold a minority decision. The return near full scale lasts 160 cycles, long enough for the first minority decision that the equations put about 90 cycles after the return.
+     - ``tests/test_stress.py``

@@ -102,6 +102,15 @@ Model
 State comparison swamped by integrated offsets
    Driven by a transistor run's own bits, the model's x2 differed from the transistor's by 150 to 190 mV rms at tt, because an input error of about 0.1 mV integrates to about 20 mV in x1 and near 1 V in x2 over 224 cycles. Fitting the first integrator's offset alone left 1.9 to 4.4 mV, since the 0.5 % difference between the gain benches' G2 and G3 and the loop's integrates in x2. One input offset is now fitted for each integrator. A constant offset can't absorb a wrong gain, which scales every step, so G1 at 0.38 still reads 9.9 mV against 0.46 mV.
 
+G2 and G3 of the gain bench 0.5 % off the loop's
+   With the model driven by the transistor runs' own bits, the second integrator's fitted offset moved with the input, from -0.60 mV at -0.2 V to +0.19 mV at +0.2 V at tt (commit 6e96f55), which is a G3 about 0.002 smaller in the loop than the 0.4020 that the gain bench gave. The bench took G2 from the drift of x2 with x1 held at +30 mV for 16 steps, so the second integrator's own input offset (about -0.1 mV) and OTA2's finite-gain leak of x2, which drifted to 0.3 V, both entered G2, and G3 was divided by it. The same bench at -30 mV gave G2 0.4 % lower in mode L, and mode H at -30 mV could not be read. Both gain benches now reverse their input every second step, so the offset cancels from the gain and x2 stays near its start. At tt this gives G2 = 0.3995 and G3 = 0.4000 in mode L (against 0.3962 and 0.4033 before) and 0.3996 and 0.4000 in mode H, and the loop's own slope gives G3 = 0.4001 at tt and 0.4003 at ss_cold and ff_hot. The offset spread rows now bound what is left.
+
+Model recovered from overload sooner than the transistors
+   With the return to +0.35 V in mode H after +0.6 V, the model took 39 cycles to window recovery at tt and its first zero came at decision 70 of the return, where the transistors took 57 cycles and 88 (stress run at tt on the uncommitted tree after 6e96f55). The model clipped both states at the output where the slew deck's summing-node error had grown by 10 mV (about 1.22 V in mode H), while the transistors' states sat at 1.71 to 1.76 V, and it kept the OTAs' small-signal gain up to that clip, while OTA1's large-signal gain falls to about 19 at 1.65 V. The slew deck's ramp now runs 16 us so that it ends flat at the hard clip, and the model takes a table of summing-node error against output from the swing to that clip and solves each cycle's charge balance with it. The table starts from the linear error at the swing, because the deck's own 10 mV there put a step into the error that held a drifting state at the swing. The model then gives 61 cycles and a first zero at 92 at tt, with SNDR at -6 dBFS unchanged.
+
+Verilator drew other noise than Icarus
+   After the error tables were added, the Verilator build of the model drew other noise values than Icarus for the same seeds, while the noiseless states agreed. Verilator took the four seed variables, which only ``$dist_normal`` updates, for unused. They are now marked ``public_flat_rw``, and both simulators again give the same bits.
+
 Model bench out of time in CI
    The first clean-clone CI run of the model bench with the gain benches and the noise comparison (commit 6a50087) took 8.9 minutes at tt and 9.4 at ss_cold, beside seven whole-modulator transients, and was stopped at its 10-minute time-out at ff_hot while writing its last noise record. Every model row at ff_hot gave no value, and the folding-source fault could not be judged. The block simulations alone took about 5 minutes there against under 3 outside CI. The bench's time-out is now 20 minutes.
 

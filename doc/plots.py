@@ -29,6 +29,12 @@ STATES_RUN = "ff_hot_mode_0_vin_-0.2"
 RUN_FOLDER = re.compile(r"^tt_mode_(?P<mode>[-\d.]+)_vin_(?P<vin>[-\d.]+)$")
 DENSITY_LINE = re.compile(r"^density = (\S+)$", re.MULTILINE)
 DENSITY_LIMIT = 0.02
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+RECOVERY_LEVELS = 14
+RETURN_CYCLES = 160
+
+# transistor points: the stress run's figure and the level and mode of its return
+STRESS_RETURNS = (("recovery_cycles", "L", -0.1), ("recovery_h_cycles", "H", 0.35))
 
 
 class PlotError(Exception):
@@ -219,6 +225,72 @@ def integrator_plot(signoff, out):
     return save(figure, out, "modulator_states.png")
 
 
+def read_recovery(path):
+    try:
+        with open(need(path)) as handle:
+            rows = list(csv.DictReader(handle))
+        points = [(row["mode"], float(row["return_v"]), int(row["recovery_cycles"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise PlotError(f"{path}: unreadable recovery curve ({error})") from None
+    curves = {}
+    for mode, level, cycles in points:
+        if mode not in MODES or not 0 <= cycles <= RETURN_CYCLES:
+            raise PlotError(f"{path}: mode {mode!r} or {cycles} recovery cycles out of range")
+        curves.setdefault(mode, []).append((level, cycles))
+    for mode in MODES:
+        if len({level for level, _ in curves.get(mode, [])}) != RECOVERY_LEVELS:
+            raise PlotError(f"{path}: mode {mode} does not hold {RECOVERY_LEVELS} return levels")
+    return {mode: np.array(sorted(pairs)) for mode, pairs in curves.items()}
+
+
+def stress_figures(path):
+    with open(need(path)) as handle:
+        found = FIGURE_LINE.findall(handle.read())
+    figures = {}
+    for name, _, _ in STRESS_RETURNS:
+        values = [value for key, value in found if key == name]
+        if len(values) != 1:
+            raise PlotError(f"{path}: expected one {name} line, found {len(values)}")
+        try:
+            figures[name] = int(values[0])
+        except ValueError:
+            raise PlotError(f"{path}: {name} is not a whole number: {values[0]!r}") from None
+    return figures
+
+
+def recovery_plot(signoff, out):
+    curves = {os.path.basename(os.path.dirname(path)): read_recovery(path)
+              for path in sorted(glob.glob(os.path.join(signoff, "spec", "model", "*", "recovery.csv")))}
+    if not curves:
+        raise PlotError(f"no model recovery.csv under {signoff}/spec/model")
+    points = {os.path.basename(os.path.dirname(path)): stress_figures(path)
+              for path in sorted(glob.glob(os.path.join(signoff, "spec", "stress", "*", "post.log")))}
+    if not points:
+        raise PlotError(f"no stress post.log under {signoff}/spec/stress")
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    colours = dict(zip(sorted(set(curves) | set(points)), plt.rcParams["axes.prop_cycle"].by_key()["color"]))
+    styles = {"L": ("-", "o"), "H": ("--", "s")}
+    for corner, modes in curves.items():
+        for mode in MODES:
+            line, _ = styles[mode]
+            for side, label in ((modes[mode][:, 0] < 0, None), (modes[mode][:, 0] > 0, f"model, {corner}, mode {mode}")):
+                axis.plot(modes[mode][side, 0], modes[mode][side, 1], line, color=colours[corner], linewidth=1,
+                          label=label)
+    for corner, figures in points.items():
+        for name, mode, level in STRESS_RETURNS:
+            _, marker = styles[mode]
+            axis.plot(level, figures[name], marker, color=colours[corner], markersize=7, markeredgecolor="black",
+                      label=f"transistors, {corner}, mode {mode}")
+    axis.axhline(RETURN_CYCLES, color="grey", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("return level after 48 cycles at 0.6 V of its sign (V differential)")
+    axis.set_ylabel("recovery (cycles)")
+    axis.set_ylim(0, RETURN_CYCLES + 8)
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper center", fontsize=6, ncol=3)
+    return save(figure, out, "overload_recovery.png")
+
+
 PLOTS = {
     "spectrum": spectrum_plot,
     "sweep": sweep_plot,
@@ -226,6 +298,7 @@ PLOTS = {
     "noise": noise_plot,
     "transfer": transfer_plot,
     "states": integrator_plot,
+    "recovery": recovery_plot,
 }
 
 

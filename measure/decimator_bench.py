@@ -3,13 +3,13 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
 from measure import sinc3
+from model.run import cpu_seconds
 
 MODEL_BITS = ("tests/cases/model_bits_mode_l.txt", "tests/cases/model_bits_mode_h.txt")
 MODEL_LENGTH = 65536
@@ -159,9 +159,7 @@ def main(argv=None):
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
-    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"CPU time: {seconds:.1f} s in the bench and its child processes")
+    print(f"CPU time: {cpu_seconds():.1f} s in the bench and its child processes")
     return 0
 
 

@@ -14,6 +14,8 @@ SEGMENTS = (
     ("overload", 48, -0.6, 0),
     ("recovery", 80, -0.1, 0),
     ("mode_h", 128, -0.1, 1),
+    ("overload_h", 48, 0.6, 1),
+    ("recovery_h", 160, 0.35, 1),
 )
 CYCLES = sum(entry[1] for entry in SEGMENTS)
 MODE_L_CYCLES = sum(entry[1] for entry in SEGMENTS if entry[3] == 0)
@@ -22,6 +24,7 @@ PERIOD_TOLERANCE = 0.05
 WINDOW = 32
 WINDOW_TOLERANCE = 1
 DENSITY_H_CYCLES = 96
+LOCK_H_CYCLES = 48
 
 REQUIRED = ("time", "clk", "rst", "mode", "bit", "vdd", "vcm", "x1p", "x1n", "x2p", "x2n")
 
@@ -43,13 +46,20 @@ def segment(values, name):
     return values[FIRST[name]:FIRST[name] + cycles]
 
 
-def expected_density(name):
-    vin = next(level for label, _, level, _ in SEGMENTS if label == name)
+def level_of(name):
+    return next(level for label, _, level, _ in SEGMENTS if label == name)
+
+
+def density_at(vin):
     return 0.5 + vin / modulator.FULL_SCALE_V
 
 
+def expected_density(name):
+    return density_at(level_of(name))
+
+
 def cycle_starts(columns):
-    """Rising clock edges after reset release, and each cycle's period: exactly 160 of mode L, then 128 of mode H."""
+    """Rising clock edges after reset release, and each cycle's period: exactly 160 of mode L, then 336 of mode H."""
     time = columns["time"]
     half = 0.5 * columns["vdd"][0]
     releases = modulator.crossings(time, columns["rst"], half, rising=False)
@@ -98,26 +108,80 @@ def window_ones(bits):
     return total[WINDOW:] - total[:-WINDOW]
 
 
-def recovery_cycles(bits):
-    """Cycles from the step back to the first cycle of the first window from which on every window holds the density."""
-    recovery = segment(bits, "recovery")
-    ones = window_ones(recovery)
-    target = expected_density("recovery") * WINDOW
-    held = np.abs(ones - target) <= WINDOW_TOLERANCE
+def minority(bits, vin):
+    """Decisions against the density's side of one half: zeros above it, ones below it, both at it."""
+    bits = np.asarray(bits)
+    density = density_at(vin)
+    if density > 0.5:
+        return bits == 0
+    if density < 0.5:
+        return bits == 1
+    return np.ones(len(bits), dtype=bool)
+
+
+def held_windows(bits, vin):
+    """Whether each window holds the density at vin: ones within one count, and at least one minority decision.
+
+    A window of all ones would otherwise pass as held for returns of 0.3625 V or more.
+    """
+    bits = np.asarray(bits)
+    ones = window_ones(bits)
+    zeros = WINDOW - ones
+    density = density_at(vin)
+
+    # round the expected count, since 0.5 + vin / 0.8 in floating point can put a count one ulp past the tolerance
+    near = np.abs(ones - round(density * WINDOW, 9)) <= WINDOW_TOLERANCE
+    if density > 0.5:
+        return near & (zeros > 0)
+    if density < 0.5:
+        return near & (ones > 0)
+    return near & (ones > 0) & (zeros > 0)
+
+
+def recovery_of(bits, vin):
+    """Cycles from a return to vin to the first cycle of the first window from which every window is held.
+
+    bits holds the return's decisions alone, and the whole length counts where its last window is not held.
+    """
+    bits = np.asarray(bits)
+    if len(bits) < WINDOW:
+        raise MeasureError(f"{len(bits)} decisions are fewer than one window of {WINDOW}")
+    held = held_windows(bits, vin)
     if not held[-1]:
-        return len(recovery)
+        return len(bits)
     failed = np.nonzero(~held)[0]
     return int(failed[-1]) + 1 if len(failed) else 0
 
 
+def locked_at(bits, vin, cycles=LOCK_H_CYCLES):
+    """1 if the last cycles decisions hold no minority decision at vin."""
+    bits = np.asarray(bits)
+    if len(bits) < cycles:
+        raise MeasureError(f"{len(bits)} decisions are fewer than {cycles}")
+    return int(not np.any(minority(bits[-cycles:], vin)))
+
+
+def recovery_cycles(bits):
+    return recovery_of(segment(bits, "recovery"), level_of("recovery"))
+
+
+def recovery_h_cycles(bits):
+    return recovery_of(segment(bits, "recovery_h"), level_of("recovery_h"))
+
+
 def locked(bits):
-    ones = window_ones(bits[FIRST["recovery"]:])
+    """1 if any window inside the return to -0.1 V and the mode-H run after it is all ones or all zeros."""
+    ones = window_ones(np.concatenate([segment(bits, "recovery"), segment(bits, "mode_h")]))
     return int(np.any((ones == 0) | (ones == WINDOW)))
 
 
+def locked_h(bits):
+    return locked_at(segment(bits, "recovery_h"), level_of("recovery_h"))
+
+
 def mode_change_cycles(columns, starts, period):
-    first = FIRST["mode_h"]
-    return modulator.settle_cycles(columns, starts[first:], period[first:])
+    inside = slice(FIRST["mode_h"], FIRST["overload_h"])
+    return modulator.settle_cycles(columns, starts[inside], period[inside])
 
 
 def density_h_error(bits):
@@ -125,10 +189,10 @@ def density_h_error(bits):
     return abs(float(np.mean(late)) - expected_density("mode_h"))
 
 
-def rail_distance(columns, starts):
+def rail_distance(columns, starts, overload="overload", after="recovery"):
     time = columns["time"]
-    begin = starts[FIRST["overload"]]
-    end = starts[FIRST["recovery"]]
+    begin = starts[FIRST[overload]]
+    end = starts[FIRST[after]]
     return modulator.headroom(columns, (time >= begin) & (time < end))
 
 
@@ -146,6 +210,9 @@ def figures(columns):
         "mode_change_cycles": mode_change_cycles(columns, starts, period),
         "density_h_error": density_h_error(bits),
         "rail_distance_v": rail_distance(columns, starts),
+        "recovery_h_cycles": recovery_h_cycles(bits),
+        "locked_h": locked_h(bits),
+        "rail_distance_h_v": rail_distance(columns, starts, "overload_h", "recovery_h"),
     }
     return result, bits, starts, period
 
@@ -159,13 +226,14 @@ def main():
         print(f"stress measurement failed: {error}", file=sys.stderr)
         return 1
 
-    # the log shows each segment's decisions and the common mode about the mode change
+    # the log shows each segment's decisions and windows, and the common mode about the mode change
     for name, cycles, vin, mode in SEGMENTS:
         first = FIRST[name] + 1
         stream = "".join(str(bit) for bit in segment(bits, name))
-        print(f"cycles {first} to {first + cycles - 1}, {vin:+.1f} V, mode {'H' if mode else 'L'}: {stream}")
-    ones = window_ones(segment(bits, "recovery"))
-    print(f"ones in each {WINDOW}-cycle window from cycle {FIRST['recovery'] + 1}: {' '.join(map(str, ones))}")
+        print(f"cycles {first} to {first + cycles - 1}, {vin:+.2f} V, mode {'H' if mode else 'L'}: {stream}")
+    for name, _, vin, _ in SEGMENTS:
+        ones = window_ones(segment(bits, name))
+        print(f"ones in each {WINDOW}-cycle window from cycle {FIRST[name] + 1} at {vin:+.2f} V: {' '.join(map(str, ones))}")
     modes, vcm = modulator.common_modes(columns, starts, period)
     for cycle in range(FIRST["mode_h"] - 4, FIRST["mode_h"] + 16):
         print(f"cycle {cycle + 1}: output common mode {modes[0][cycle]:.3f} V (OTA1), {modes[1][cycle]:.3f} V (OTA2), VCM {vcm[cycle]:.3f} V")

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from measure import sndr
-from model import params, run
+from model import params, recovery, run
 
 RECORD = sndr.RECORD_BITS
 TONE_BIN = 409
@@ -141,6 +141,7 @@ def main():
             model = model_noise(runner, parameters, mode, folder)
             print(f"mode {mode} in-band noise: {1e6 * model:.2f} uV in the model, {1e6 * estimate:.2f} uV estimated")
             noise[mode] = 20 * math.log10(model / estimate)
+        recovery.bench(runner, parameters, folder)
     except (params.ParamsError, run.ModelError, sndr.SndrError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

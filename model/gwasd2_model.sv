@@ -22,6 +22,9 @@ module gwasd2_model;
   // capacitor ratios; G3 is positive when the second dac path subtracts
   real g1 = 0.4, g2 = 0.4, g3 = 0.4;
 
+  // first integrator's input gain against its dac gain
+  real gin = 1.0;
+
   // OTA figures, differential volts; a gain of 0 stands for an ideal OTA
   real gain1 = 0.0, gain2 = 0.0;
   real tau1 = 0.0, tau2 = 0.0;
@@ -53,13 +56,30 @@ module gwasd2_model;
   real x1_start = 0.0, x2_start = 0.0;
   integer bit_start = 1;
 
+  // piecewise input: lines of "cycles volts" in place of dc
+  reg [8*1024-1:0] levels_path;
+  integer levels_file = 0, level_left = 0;
+  real level = 0.0;
+
+  // summing-node error beyond the swing: lines of "integrator side state error", each table from the swing out
+  localparam integer ROWS = 16;
+  localparam integer BISECTIONS = 60;
+  reg [8*1024-1:0] errors_path;
+  integer errors_file = 0, error_tables = 0;
+  integer error_count [0:3];
+  real error_state [0:4*ROWS-1];
+  real error_value [0:4*ROWS-1];
+
   // loop state
   real x1, x2, y, u;
-  real pole1, step_gain1, pole2, step_gain2;
+  real total1, total2;
   real half_period;
 
   // noise state
-  integer seed_white, seed_ktc, seed_flicker, seed_sampled;
+  // keep the seeds public, since only $dist_normal updates them and the verilator build otherwise drew
+  // other values than icarus once unrelated code changed
+  integer seed_white /*verilator public_flat_rw*/, seed_ktc /*verilator public_flat_rw*/;
+  integer seed_flicker /*verilator public_flat_rw*/, seed_sampled /*verilator public_flat_rw*/;
   real white_sigma, ktc_sigma;
   integer pole_count;
   real pole_a [0:POLES-1];
@@ -94,14 +114,87 @@ module gwasd2_model;
     clipped = value > high ? high : (value < low ? low : value);
   endfunction
 
-  // sc integrator with finite dc gain: pole and input gain for capacitor ratio ratio
-  function real leak_pole(input real gain, input real ratio);
-    leak_pole = gain <= 0.0 ? 1.0 : (1.0 + 1.0 / gain) / (1.0 + (1.0 + ratio) / gain);
+  // tables of integrator 1 are 0 (low side) and 1 (high side), of integrator 2 are 2 and 3
+  function integer error_table(input integer integrator, input real x);
+    error_table = 2 * (integrator - 1) + (x > 0.0 ? 1 : 0);
   endfunction
 
-  function real leak_gain(input real gain, input real ratio);
-    leak_gain = gain <= 0.0 ? ratio : ratio / (1.0 + (1.0 + ratio) / gain);
+  // summing-node error h(x): x / gain inside the swing, from the table beyond it
+  function real summing_error(input integer integrator, input real x, input real gain);
+    integer first, last, k;
+    real fraction;
+    begin
+      first = ROWS * error_table(integrator, x);
+      last = error_tables == 0 ? first : first + error_count[error_table(integrator, x)] - 1;
+      if (error_tables == 0 || magnitude(x) <= magnitude(error_state[first]))
+        summing_error = gain <= 0.0 ? 0.0 : x / gain;
+      else if (magnitude(x) >= magnitude(error_state[last]))
+        summing_error = error_value[last];
+      else begin
+        k = first;
+        while (magnitude(x) > magnitude(error_state[k + 1])) k = k + 1;
+        fraction = (x - error_state[k]) / (error_state[k + 1] - error_state[k]);
+        summing_error = error_value[k] + fraction * (error_value[k + 1] - error_value[k]);
+      end
+    end
   endfunction
+
+  // charge balance: x + (1 + total) h(x) = x_old + h(x_old) + charge, total being every capacitor ratio on the
+  // summing node; a linear solution inside the swing, else bisection between the swing and the clip
+  function real balanced(input integer integrator, input real x_old, input real charge, input real total,
+                         input real gain, input real low, input real high);
+    real wanted, linear, inner, outer, middle;
+    integer first, k;
+    begin
+      wanted = x_old + summing_error(integrator, x_old, gain) + charge;
+      linear = gain <= 0.0 ? wanted : wanted / (1.0 + (1.0 + total) / gain);
+      first = ROWS * error_table(integrator, linear);
+      if (error_tables == 0 || magnitude(linear) <= magnitude(error_state[first]))
+        balanced = linear;
+      else begin
+        inner = error_state[first];
+        outer = linear > 0.0 ? high : low;
+        if (magnitude(outer + (1.0 + total) * summing_error(integrator, outer, gain)) <= magnitude(wanted))
+          balanced = outer;
+        else begin
+          for (k = 0; k < BISECTIONS; k = k + 1) begin
+            middle = 0.5 * (inner + outer);
+            if (magnitude(middle + (1.0 + total) * summing_error(integrator, middle, gain)) < magnitude(wanted))
+              inner = middle;
+            else
+              outer = middle;
+          end
+          balanced = 0.5 * (inner + outer);
+        end
+      end
+    end
+  endfunction
+
+  task read_errors;
+    integer found, integrator, side, slot;
+    real state, error;
+    begin
+      for (slot = 0; slot < 4; slot = slot + 1) error_count[slot] = 0;
+      found = $fscanf(errors_file, "%d %d %f %f\n", integrator, side, state, error);
+      while (found == 4) begin
+        if ((integrator != 1 && integrator != 2) || (side != 1 && side != -1) || state * side <= 0.0)
+          $fatal(1, "gwasd2_model: the errors file holds integrator %0d, side %0d, state %f", integrator, side, state);
+        slot = error_table(integrator, state);
+        if (error_count[slot] == ROWS) $fatal(1, "gwasd2_model: an errors slot has more than %0d rows", ROWS);
+        if (error_count[slot] > 0 && state * side <= error_state[ROWS * slot + error_count[slot] - 1] * side)
+          $fatal(1, "gwasd2_model: an errors slot does not run outward from the swing");
+        error_state[ROWS * slot + error_count[slot]] = state;
+        error_value[ROWS * slot + error_count[slot]] = error;
+        error_count[slot] = error_count[slot] + 1;
+        found = $fscanf(errors_file, "%d %d %f %f\n", integrator, side, state, error);
+      end
+      if (found != -1)
+        $fatal(1, "gwasd2_model: the errors file holds a line that is not \"integrator side state error\"");
+      for (slot = 0; slot < 4; slot = slot + 1)
+        if (error_count[slot] < 2) $fatal(1, "gwasd2_model: errors slot %0d has fewer than two rows", slot);
+      error_tables = 1;
+    end
+  endtask
 
   // flicker noise as a sum of first-order lowpass sources, two a decade from 0.01 Hz to fs/20;
   // source k carries variance c f_k^(1 - slope), which sums to flicker f^-slope
@@ -161,6 +254,20 @@ module gwasd2_model;
     end
   endfunction
 
+  // input level of the next cycle from the levels file
+  task next_level;
+    integer count, found;
+    begin
+      while (level_left == 0) begin
+        found = $fscanf(levels_file, "%d %f\n", count, level);
+        if (found != 2 || count < 1)
+          $fatal(1, "gwasd2_model: the levels file ends or holds no \"cycles volts\" line where one is due");
+        level_left = count;
+      end
+      level_left = level_left - 1;
+    end
+  endtask
+
   integer n;
 
   initial begin
@@ -195,6 +302,7 @@ module gwasd2_model;
     void'($value$plusargs("g1=%f", g1));
     void'($value$plusargs("g2=%f", g2));
     void'($value$plusargs("g3=%f", g3));
+    void'($value$plusargs("gin=%f", gin));
     void'($value$plusargs("offset1=%f", offset1));
     void'($value$plusargs("offset2=%f", offset2));
     void'($value$plusargs("noise=%d", noise));
@@ -217,6 +325,16 @@ module gwasd2_model;
       bits_file = $fopen(bits_path, "r");
       if (bits_file == 0) $fatal(1, "gwasd2_model: cannot open %0s", bits_path);
     end
+    if ($value$plusargs("levels=%s", levels_path)) begin
+      levels_file = $fopen(levels_path, "r");
+      if (levels_file == 0) $fatal(1, "gwasd2_model: cannot open %0s", levels_path);
+    end
+    if ($value$plusargs("errors=%s", errors_path)) begin
+      errors_file = $fopen(errors_path, "r");
+      if (errors_file == 0) $fatal(1, "gwasd2_model: cannot open %0s", errors_path);
+      read_errors;
+      $fclose(errors_file);
+    end
     if ($value$plusargs("states=%s", states_path)) begin
       states_file = $fopen(states_path, "w");
       if (states_file == 0) $fatal(1, "gwasd2_model: cannot open %0s", states_path);
@@ -232,10 +350,8 @@ module gwasd2_model;
     setup_flicker;
 
     half_period = 0.5 / sample_rate;
-    pole1 = leak_pole(gain1, g1);
-    step_gain1 = leak_gain(gain1, g1);
-    pole2 = leak_pole(gain2, g2 * (1.0 + g3));
-    step_gain2 = leak_gain(gain2, g2);
+    total1 = g1;
+    total2 = g2 * (1.0 + g3);
 
     // reset leaves both integrators empty with the dac held at +1, unless a start is given
     x1 = x1_start;
@@ -243,10 +359,17 @@ module gwasd2_model;
     y = bit_start != 0 ? 1.0 : -1.0;
 
     for (n = 0; n < cycles; n = n + 1) begin
-      u = dc + amplitude * $sin(2.0 * PI * frequency * n / sample_rate) + offset1 + input_noise();
+      if (levels_file != 0) begin
+        next_level;
+        u = gin * level;
+      end
+      else
+        u = gin * (dc + amplitude * $sin(2.0 * PI * frequency * n / sample_rate));
+      u = u + offset1 + input_noise();
 
       // phase 1: x2[n+1] = x2[n] + G2 (x1[n+1] - G3 y[n] Vr), then y[n+1] = sign(x2[n+1])
-      x2 = x2 + settled(pole2 * x2 + step_gain2 * (x1 + offset2 - g3 * y * VREF) - x2, tau2, slew2, half_period);
+      x2 = x2 + settled(balanced(2, x2, g2 * (x1 + offset2 - g3 * y * VREF), total2, gain2, low2, high2) - x2,
+                        tau2, slew2, half_period);
       x2 = clipped(x2, low2, high2);
       if (bits_file != 0)
         y = imposed_bit();
@@ -255,8 +378,9 @@ module gwasd2_model;
       $fwrite(out_file, "%0d", y > 0.0 ? 1 : 0);
       if (n % 64 == 63 || n == cycles - 1) $fwrite(out_file, "\n");
 
-      // phase 2: x1[n+1] = x1[n] + G1 (u[n] - y[n] Vr)
-      x1 = x1 + settled(pole1 * x1 + step_gain1 * (u - y * VREF) - x1, tau1, slew1, half_period);
+      // phase 2: x1[n+1] = x1[n] + G1 (u[n] - y[n] Vr), with u the input times Gin plus offset and noise
+      x1 = x1 + settled(balanced(1, x1, g1 * (u - y * VREF), total1, gain1, low1, high1) - x1,
+                        tau1, slew1, half_period);
       x1 = clipped(x1, low1, high1);
 
       // x2 as the comparator took it, x1 as the second integrator will take it
@@ -265,6 +389,7 @@ module gwasd2_model;
 
     $fclose(out_file);
     if (bits_file != 0) $fclose(bits_file);
+    if (levels_file != 0) $fclose(levels_file);
     if (states_file != 0) $fclose(states_file);
     $finish;
   end

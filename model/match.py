@@ -15,11 +15,11 @@ INPUTS_V = (-0.2, 0.0, 0.2)
 MODE = "L"
 SEED = 1
 
-# input-offset fit
-FIT_ROUNDS = 2
+# input-offset fit, Gauss-Newton until a round moves both offsets by less than FIT_SETTLED_V
+FIT_ROUNDS = 12
 FIT_STEP_V = 1e-4
+FIT_SETTLED_V = 1e-7
 
-DECK = os.path.join(params.ROOT, "benches", "modulator.sp")
 DECIMATOR = os.path.join(params.ROOT, "build", "rtl", "gwasd2_sinc3.vvp")
 
 
@@ -29,12 +29,8 @@ class MatchError(Exception):
 
 def transient_deck(vin, header, netlist):
     """benches/modulator.sp at one input, on the corner's header and netlist."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    body = "\n".join(lines[1:])
+    body = params.bench_deck("modulator.sp", header, netlist)
     replacements = (
-        (".include spice/gwasd2_modulator.sp",
-         f".include {header}\n.include {netlist}\n.include {params.ROOT}/spice/gwasd2_modulator.sp"),
         (".param vin=0 mode=0", f".param vin={vin} mode={params.MODES[MODE]}"),
         ('sim_args=["$ROOT/build/rtl/gwasd2_sinc3.vvp"]', 'sim_args=["sinc3.vvp"]'),
     )
@@ -42,7 +38,7 @@ def transient_deck(vin, header, netlist):
         if old not in body:
             raise MatchError(f"benches/modulator.sp no longer holds {old!r}")
         body = body.replace(old, new)
-    return f"gwasd2 modulator at {vin:+.1f} V for model_match\n{body}\n"
+    return body
 
 
 def start_transient(folder, vin, header, netlist):
@@ -96,14 +92,37 @@ def state_run(runner, parameters, vin, bits, x1, x2, folder):
         return np.concatenate(run.states(runner, folder, MODE, imposed, parameters, dc=vin, start=start,
                                          overrides=overrides))
 
+    # a first guess far off drives the states into the clip, so the rounds go on until the offsets settle
     offsets = np.zeros(2)
     for _ in range(FIT_ROUNDS):
         base = trace(offsets)
         slopes = [(trace(offsets + FIT_STEP_V * unit) - base) / FIT_STEP_V for unit in np.eye(2)]
-        offsets = offsets + np.linalg.lstsq(np.column_stack(slopes), target - base, rcond=None)[0]
+        change = np.linalg.lstsq(np.column_stack(slopes), target - base, rcond=None)[0]
+        offsets = offsets + change
+        if np.max(np.abs(change)) < FIT_SETTLED_V:
+            break
+    else:
+        raise MatchError(f"the offset fit at {vin:+.1f} V did not settle in {FIT_ROUNDS} rounds")
     final = trace(offsets)
     count = len(imposed)
     return offsets, final[:count], final[count:]
+
+
+def spreads(offsets):
+    """Largest less least fitted offset of each integrator over the inputs, from {vin: (offset1, offset2)}.
+
+    A true offset does not depend on the input, so the spread is the model's gain error on the
+    input of that integrator times the span of the inputs.
+    """
+    if len(offsets) < 2:
+        raise MatchError("an offset spread needs at least two inputs")
+    try:
+        table = np.array([offsets[vin] for vin in sorted(offsets)], dtype=float)
+    except (TypeError, ValueError):
+        raise MatchError(f"fitted offsets are not two values an input: {offsets!r}") from None
+    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise MatchError(f"fitted offsets are not two finite values an input: {offsets!r}")
+    return tuple(float(value) for value in table.max(axis=0) - table.min(axis=0))
 
 
 def rms(difference):
@@ -152,6 +171,7 @@ def main():
         processes = []
 
         differences = []
+        fitted = {}
         worst_state = 0.0
         for vin, run_folder in zip(INPUTS_V, runs):
             bits, x1, x2 = transistor_run(run_folder, vin)
@@ -164,11 +184,13 @@ def main():
             first = modulator.FIRST_COUNTED - 1
             offsets, x1_model, x2_model = state_run(runner, parameters, vin, bits, x1, x2,
                                                     os.path.join(folder, f"states_{vin:+.1f}"))
+            fitted[vin] = tuple(offsets)
             x1_rms, x2_rms = rms(x1_model - x1[first:]), rms(x2_model - x2[first:])
             worst_state = max(worst_state, x1_rms, x2_rms)
             print(f"{vin:+.1f} V: state rms difference {1e3 * x1_rms:.3f} mV in x1, {1e3 * x2_rms:.3f} mV in x2, "
                   f"with fitted input offsets {1e3 * offsets[0]:.3f} and {1e3 * offsets[1]:.3f} mV")
         step = parameters["ratios"]["g1"] * run.FULL_SCALE_V
+        spread1, spread2 = spreads(fitted)
     except (MatchError, params.ParamsError, run.ModelError) as error:
         print(f"model_match: {error}", file=sys.stderr)
         for process, log in processes:
@@ -179,6 +201,8 @@ def main():
     print(f"density_diff = {max(differences):.6g}")
     print(f"state_rms_mv = {1e3 * worst_state:.4g}")
     print(f"state_rms_step = {worst_state / step:.4g}")
+    print(f"offset1_spread_uv = {1e6 * spread1:.4g}")
+    print(f"offset2_spread_uv = {1e6 * spread2:.4g}")
     print(f"CPU time: {run.cpu_seconds():.1f} s in the bench and its child processes")
     return 0
 

@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from model import run
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 MODES = {"L": 0, "H": 1}
@@ -26,8 +28,14 @@ setcs sourcepath = ( $sourcepath '{root}' )
 STEP_END_S = 54e-9
 STEP_SETTLED_S = 2.9e-6
 RAMP_START_S = 3.0e-6
-# the clip is where the summing-node error has grown this far beyond its value early in the ramp
+RAMP_END_S = 19.0e-6
+# the swing is where the summing-node error has grown this far beyond its value early in the ramp
 CLIP_ERROR_V = 0.01
+
+# the hard clip is the output at the ramp's end, which must move no more than CLIP_FLAT_V in its last microsecond
+CLIP_FLAT_V = 2e-3
+FLAT_WINDOW_S = 1e-6
+ERROR_POINTS = 8
 
 COMPARATOR_PERIOD_S = 100e-9
 
@@ -173,22 +181,76 @@ def clip_level(time, out, summing):
     return float(out[ramp][np.argmax(beyond)])
 
 
+def hard_clip(time, out):
+    """Flat output at the end of the ramp, V; an output still moving there is an error."""
+    if time[-1] < RAMP_END_S:
+        raise ParamsError(f"the slew and swing output ends at {time[-1] * 1e6:.2f} us, before its ramp ends")
+    end = float(np.interp(RAMP_END_S, time, out))
+    moved = end - np.interp(RAMP_END_S - FLAT_WINDOW_S, time, out)
+    if abs(moved) > CLIP_FLAT_V:
+        raise ParamsError(f"output still moves {1e3 * moved:.1f} mV in the ramp's last microsecond, no flat clip")
+    return end
+
+
+def static_error(time, out, summing):
+    """Ramp samples of output and summing-node error, the error less its share that drives the output's slope.
+
+    Early in the ramp nearly all the error drives the moving output, and that share scales with the slope.
+    """
+    ramp = (time >= RAMP_START_S + 0.2e-6) & (time <= RAMP_END_S)
+    moments, outputs, errors = time[ramp], out[ramp], summing[ramp]
+    slope = np.gradient(outputs, moments)
+    early = moments <= RAMP_START_S + 1.2e-6
+    drive = np.mean(errors[early]) / np.mean(slope[early])
+    return outputs, errors - drive * slope
+
+
+def error_table(time, out, summing, swing, clip):
+    """Static summing-node error at ERROR_POINTS outputs from the swing level to the hard clip, [output, error] pairs."""
+    if not abs(clip) > abs(swing) or swing * clip <= 0:
+        raise ParamsError(f"hard clip at {clip:.3f} V is not beyond the swing at {swing:.3f} V")
+    side = 1.0 if clip > 0 else -1.0
+    outputs, errors = static_error(time, out, summing)
+    reach = np.maximum.accumulate(side * outputs)
+    # points crowd toward the clip, where the error turns steep
+    states = clip - (clip - swing) * (1 - np.linspace(0, 1, ERROR_POINTS)) ** 2
+    levels = side * states
+
+    # the output only approaches its clip, so the last point takes the error where it first comes within CLIP_FLAT_V
+    levels[-1] -= CLIP_FLAT_V
+    rows = []
+    for state, level in zip(states, levels):
+        index = int(np.argmax(reach >= level))
+        rows.append([float(state), float(errors[index])])
+    values = side * np.array([error for _, error in rows])
+    if values[0] <= 0 or np.any(np.diff(values) < 0):
+        raise ParamsError(f"summing-node error does not grow from the swing at {swing:.3f} V to the clip at {clip:.3f} V")
+    return rows
+
+
 def slew_and_swing(data):
-    """Per OTA: least slew of either direction and the clip on either side, from the slew deck's table."""
+    """Per OTA: least slew of either direction, and on either side the swing, the hard clip and the error table."""
     time = data[:, 0]
     result = {}
     for ota, base in (("ota1", 1), ("ota2", 9)):
         slews = []
-        clips = []
+        sides = {}
         for column in (base, base + 4):
             out = data[:, column] - data[:, column + 1]
             summing = data[:, column + 2] - data[:, column + 3]
             slews.append(slew_rate(time, out))
-            clips.append(clip_level(time, out, summing))
-        high, low = max(clips), min(clips)
-        if not low < 0 < high:
-            raise ParamsError(f"{ota} clips at {low:.3f} and {high:.3f} V, not either side of zero")
-        result[ota] = {"slew_v_per_s": min(slews), "swing_high_v": high, "swing_low_v": low}
+            swing = clip_level(time, out, summing)
+            clip = hard_clip(time, out)
+            sides["high" if swing > 0 else "low"] = (swing, clip, time, out, summing)
+        if sorted(sides) != ["high", "low"]:
+            swings = [side[0] for side in sides.values()]
+            raise ParamsError(f"{ota} swings to {min(swings):.3f} and {max(swings):.3f} V, not either side of zero")
+        figures = {"slew_v_per_s": min(slews)}
+        for name, (swing, clip, *columns) in sides.items():
+            figures[f"swing_{name}_v"] = swing
+            figures[f"clip_{name}_v"] = clip
+            figures[f"summing_error_{name}"] = error_table(*columns, swing, clip)
+        result[ota] = figures
     return result
 
 
@@ -348,8 +410,10 @@ def ratios(work, values):
         figures = parse_figures(run_deck(folder, deck))
         for name in names:
             result[name] = need(figures, name, deck)
-    if not (0 < result["g1"] < 1 and 0 < result["g2"] < 1 and 0 < abs(result["g3"]) < 1):
-        raise ParamsError(f"capacitor ratios out of range: {result}")
+    try:
+        run.check_ratios(result)
+    except run.ModelError as error:
+        raise ParamsError(str(error)) from None
     return result
 
 
@@ -385,7 +449,9 @@ def summary(params):
             figures = section[ota]
             lines.append(f"mode {mode} {ota}: gain {figures['gain_db']:.1f} dB, "
                          f"loop crossover {figures['loop_crossover_hz'] / 1e6:.2f} MHz, "
-                         f"slew {figures['slew_v_per_s'] / 1e6:.2f} V/us, clip {figures['swing_low_v']:.3f} to {figures['swing_high_v']:.3f} V")
+                         f"slew {figures['slew_v_per_s'] / 1e6:.2f} V/us, swing {figures['swing_low_v']:.3f} to "
+                         f"{figures['swing_high_v']:.3f} V, hard clip {figures['clip_low_v']:.3f} to "
+                         f"{figures['clip_high_v']:.3f} V")
         noise = section["noise"]
         lines.append(f"mode {mode} ota1 noise: white {math.sqrt(noise['white_v2_per_hz']) * 1e9:.1f} nV/rtHz, "
                      f"{math.sqrt(noise['flicker_v2_per_hz_at_1hz']) * 1e6:.3f} uV/rtHz at 1 Hz, "

@@ -29,6 +29,14 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+RATIOS = ("g1", "g2", "g3")
+
+
+def check_ratios(ratios):
+    if not (0 < ratios["g1"] < 1 and 0 < ratios["g2"] < 1 and 0 < abs(ratios["g3"]) < 1):
+        raise ModelError(f"capacitor ratios out of range: {ratios}")
+
+
 def figure(table, *keys):
     value = table
     for key in keys:
@@ -47,9 +55,11 @@ def plusargs_of(params, mode):
         crossover = figure(params, mode, ota, "loop_crossover_hz")
         slew = figure(params, mode, ota, "slew_v_per_s")
         gain = figure(params, mode, ota, "gain")
-        high = figure(params, mode, ota, "swing_high_v")
-        low = figure(params, mode, ota, "swing_low_v")
-        if crossover <= 0 or slew <= 0 or gain <= 1 or not low < 0 < high:
+        swing_high = figure(params, mode, ota, "swing_high_v")
+        swing_low = figure(params, mode, ota, "swing_low_v")
+        high = figure(params, mode, ota, "clip_high_v")
+        low = figure(params, mode, ota, "clip_low_v")
+        if crossover <= 0 or slew <= 0 or gain <= 1 or not low < swing_low < 0 < swing_high < high:
             raise ModelError(f"{ota} figures of mode {mode} are out of range")
         args[f"gain{index}"] = gain
         args[f"tau{index}"] = 1 / (2 * math.pi * crossover)
@@ -64,11 +74,9 @@ def plusargs_of(params, mode):
     if min(args["white"], args["flicker"], args["sampled"]) < 0 or not 0 < args["slope"] < 2:
         raise ModelError(f"noise figures of mode {mode} are out of range")
 
-    args["g1"] = figure(params, "ratios", "g1")
-    args["g2"] = figure(params, "ratios", "g2")
-    args["g3"] = figure(params, "ratios", "g3")
-    if not (0 < args["g1"] < 1 and 0 < args["g2"] < 1 and 0 < abs(args["g3"]) < 1):
-        raise ModelError("capacitor ratios are out of range")
+    for name in RATIOS:
+        args[name] = figure(params, "ratios", name)
+    check_ratios(args)
 
     args["cs1"] = figure(params, "cs1_f")
     args["kelvin"] = figure(params, "temperature_c") + 273.15
@@ -77,6 +85,45 @@ def plusargs_of(params, mode):
     if args["cs1"] <= 0 or args["kelvin"] <= 0:
         raise ModelError("cs1_f and temperature_c are out of range")
     return args
+
+
+ERROR_ROWS = 16
+
+
+def error_rows(params, mode):
+    """Rows of integrator, side, state and summing-node error from each OTA's tables, from the swing to the clip."""
+    rows = []
+    for index, ota in ((1, "ota1"), (2, "ota2")):
+        for name, side in (("high", 1), ("low", -1)):
+            where = f"{mode}.{ota}.summing_error_{name}"
+            table = params[mode][ota].get(f"summing_error_{name}")
+            if not isinstance(table, list) or not 2 <= len(table) <= ERROR_ROWS:
+                raise ModelError(f"parameter file has no table {where} of 2 to {ERROR_ROWS} rows")
+            pairs = []
+            for row in table:
+                if not isinstance(row, list) or len(row) != 2 or not all(
+                        isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                        for value in row):
+                    raise ModelError(f"table {where} holds a row that is not two finite numbers: {row!r}")
+                pairs.append((side * float(row[0]), side * float(row[1])))
+            states, errors = np.array(pairs).T
+            swing = side * figure(params, mode, ota, f"swing_{name}_v")
+            clip = side * figure(params, mode, ota, f"clip_{name}_v")
+            if not (math.isclose(states[0], swing, abs_tol=1e-6) and math.isclose(states[-1], clip, abs_tol=1e-6)):
+                raise ModelError(f"table {where} does not run from the swing to the clip")
+            if np.any(np.diff(states) <= 0) or errors[0] <= 0 or np.any(np.diff(errors) < 0):
+                raise ModelError(f"table {where} does not grow outward from the swing")
+
+            # the table starts from the linear error at the swing, so that h(x) has no step there; the deck's
+            # error at the swing also holds what the gain lost below it, which the linear part leaves out
+            errors = errors - errors[0] + swing / figure(params, mode, ota, "gain")
+            rows += [(index, side, side * state, side * error) for state, error in zip(states, errors)]
+    return rows
+
+
+def write_errors(path, rows):
+    with open(path, "w") as handle:
+        handle.writelines(f"{index} {side} {state:.12g} {error:.12g}\n" for index, side, state, error in rows)
 
 
 def load_params(path):
@@ -119,29 +166,62 @@ def compile_with(command, build_dir):
         raise ModelError(f"model compilation failed, see {log}")
 
 
-def simulate(runner, out, mode, cycles, seed=1, params=None, dc=0.0, amplitude_dbfs=None, frequency=0.0,
-             header=None, overrides=None):
-    """Run the model and write the bitstream to out, with header as its first line.
-
-    overrides sets model plusargs directly, after those of the parameter file.
-    """
+def model_args(params, mode, dc):
     if mode not in SAMPLE_RATES:
         raise ModelError(f"unknown mode {mode!r}")
-    if cycles < 1:
-        raise ModelError("cycles must be at least 1")
     args = plusargs_of(params, mode) if params is not None else {}
     args["fs"] = SAMPLE_RATES[mode]
     args["dc"] = dc
+    return args
+
+
+def execute(runner, files, cycles, seed, args, overrides, expected):
+    """Run the model with file plusargs and numeric plusargs; overrides come last."""
+    args = dict(args, **(overrides or {}))
+    command = runner + [f"+{name}={path}" for name, path in files.items()]
+    command += [f"+cycles={cycles}", f"+seed={seed}"]
+    command += [f"+{name}={value:.12g}" for name, value in args.items()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(expected):
+        raise ModelError(f"model run failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def write_levels(path, levels):
+    """The levels file of a piecewise input: (cycles, volts) in order."""
+    levels = [(int(cycles), float(volts)) for cycles, volts in levels]
+    if not levels or any(cycles < 1 or not math.isfinite(volts) for cycles, volts in levels):
+        raise ModelError("input levels must be a non-empty run of positive cycle counts and finite volts")
+    with open(path, "w") as handle:
+        handle.writelines(f"{cycles} {volts:.12g}\n" for cycles, volts in levels)
+    return sum(cycles for cycles, _ in levels)
+
+
+def simulate(runner, out, mode, cycles, seed=1, params=None, dc=0.0, amplitude_dbfs=None, frequency=0.0,
+             header=None, overrides=None, levels=None):
+    """Run the model and write the bitstream to out, with header as its first line.
+
+    levels, a list of (cycles, volts), replaces dc and the sine; overrides sets model plusargs
+    directly, after those of the parameter file.
+    """
+    if cycles < 1:
+        raise ModelError("cycles must be at least 1")
+    args = model_args(params, mode, dc)
     if amplitude_dbfs is not None:
         args["amplitude"] = FULL_SCALE_V * 10 ** (amplitude_dbfs / 20)
         args["frequency"] = frequency
-    args.update(overrides or {})
     raw = out + ".raw"
-    command = runner + [f"+out={raw}", f"+cycles={cycles}", f"+seed={seed}"]
-    command += [f"+{name}={value:.12g}" for name, value in args.items()]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(raw):
-        raise ModelError(f"model run failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    files = {"out": raw}
+    if levels is not None:
+        files["levels"] = out + ".levels"
+        if write_levels(files["levels"], levels) < cycles:
+            raise ModelError(f"input levels cover fewer than {cycles} cycles")
+    if params is not None:
+        files["errors"] = out + ".errors"
+        write_errors(files["errors"], error_rows(params, mode))
+    execute(runner, files, cycles, seed, args, overrides, raw)
+    for name in ("levels", "errors"):
+        if name in files:
+            os.remove(files[name])
 
     with open(raw) as handle:
         body = handle.read()
@@ -161,37 +241,28 @@ def states(runner, folder, mode, bits, params=None, dc=0.0, start=(0.0, 0.0, 1),
 
     x2 is the value that the comparator takes in phase 1, x1 the value at the end of phase 2.
     """
-    if mode not in SAMPLE_RATES:
-        raise ModelError(f"unknown mode {mode!r}")
     bits = [int(bit) for bit in bits]
     if not bits or any(bit not in (0, 1) for bit in bits):
         raise ModelError("imposed bits must be a non-empty run of 0 and 1")
     x1_start, x2_start, bit_start = start
     if bit_start not in (0, 1) or not (math.isfinite(x1_start) and math.isfinite(x2_start)):
         raise ModelError(f"start {start!r} is not two states and a bit")
+    args = model_args(params, mode, dc)
+    args.update(x1_start=x1_start, x2_start=x2_start, bit_start=bit_start)
     os.makedirs(folder, exist_ok=True)
-    imposed = os.path.join(folder, "imposed_bits.txt")
-    trace = os.path.join(folder, "states.txt")
-    if os.path.exists(trace):
-        os.remove(trace)
-    with open(imposed, "w") as handle:
+    files = {"out": os.path.join(folder, "bits.txt"), "bits": os.path.join(folder, "imposed_bits.txt"),
+             "states": os.path.join(folder, "states.txt")}
+    if os.path.exists(files["states"]):
+        os.remove(files["states"])
+    if params is not None:
+        files["errors"] = os.path.join(folder, "summing_errors.txt")
+        write_errors(files["errors"], error_rows(params, mode))
+    with open(files["bits"], "w") as handle:
         handle.writelines("".join(map(str, bits[index:index + 64])) + "\n" for index in range(0, len(bits), 64))
-
-    args = plusargs_of(params, mode) if params is not None else {}
-    args["fs"] = SAMPLE_RATES[mode]
-    args["dc"] = dc
-    args["x1_start"] = x1_start
-    args["x2_start"] = x2_start
-    args.update(overrides or {})
-    command = runner + [f"+out={os.path.join(folder, 'bits.txt')}", f"+cycles={len(bits)}", f"+bits={imposed}",
-                        f"+states={trace}", f"+bit_start={bit_start}"]
-    command += [f"+{name}={value:.12g}" for name, value in args.items()]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(trace):
-        raise ModelError(f"model run failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    execute(runner, files, len(bits), 1, args, overrides, files["states"])
 
     values = []
-    with open(trace) as handle:
+    with open(files["states"]) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
             try:
@@ -199,7 +270,7 @@ def states(runner, folder, mode, bits, params=None, dc=0.0, start=(0.0, 0.0, 1),
             except ValueError:
                 pair = []
             if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
-                raise ModelError(f"{trace}:{number}: not two finite states: {line.strip()!r}")
+                raise ModelError(f"{files['states']}:{number}: not two finite states: {line.strip()!r}")
             values.append(pair)
     if len(values) != len(bits):
         raise ModelError(f"model wrote {len(values)} states for {len(bits)} imposed bits")

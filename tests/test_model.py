@@ -1,4 +1,6 @@
+import json
 import math
+import os
 import subprocess
 
 import numpy as np
@@ -48,29 +50,27 @@ def reference(cycles, dc=0.0, amplitude=0.0, frequency=0.0, fs=FS_L, gain1=0.0, 
               g1=0.4, g2=0.4, g3=0.4, offset1=0.0, offset2=0.0, imposed=None, start=(0.0, 0.0, 1), states=False):
     """The loop's difference equations with the deterministic block figures, in the model's order."""
 
-    def pole(gain, ratio):
-        return 1.0 if gain <= 0 else (1 + 1 / gain) / (1 + (1 + ratio) / gain)
-
-    def step_gain(gain, ratio):
-        return ratio if gain <= 0 else ratio / (1 + (1 + ratio) / gain)
+    # charge balance with h(x) = x / gain: x + (1 + total) h(x) = x_old + h(x_old) + charge
+    def balanced(x, charge, total, gain):
+        if gain <= 0:
+            return x + 0.0 + charge
+        return (x + x / gain + charge) / (1.0 + (1.0 + total) / gain)
 
     vref = 0.4
-    pole1, gain1_step = pole(gain1, g1), step_gain(gain1, g1)
-    pole2, gain2_step = pole(gain2, g2 * (1 + g3)), step_gain(gain2, g2)
     half = 0.5 / fs
     x1, x2 = start[0], start[1]
     y = 1.0 if start[2] else -1.0
     bits, trace = [], []
     for n in range(cycles):
         u = dc + amplitude * math.sin(2 * math.pi * frequency * n / fs) + offset1
-        x2 += settled(pole2 * x2 + gain2_step * (x1 + offset2 - g3 * y * vref) - x2, tau2, slew2, half)
+        x2 += settled(balanced(x2, g2 * (x1 + offset2 - g3 * y * vref), g2 * (1.0 + g3), gain2) - x2, tau2, slew2, half)
         x2 = min(max(x2, low2), high2)
         if imposed is None:
             y = 1.0 if x2 - offset + 0.5 * hysteresis * y > 0 else -1.0
         else:
             y = 1.0 if imposed[n] else -1.0
         bits.append(1 if y > 0 else 0)
-        x1 += settled(pole1 * x1 + gain1_step * (u - y * vref) - x1, tau1, slew1, half)
+        x1 += settled(balanced(x1, g1 * (u - y * vref), g1, gain1) - x1, tau1, slew1, half)
         x1 = min(max(x1, low1), high1)
         trace.append((x1, x2))
     if states:
@@ -250,3 +250,76 @@ def test_driver_format(tmp_path):
 def test_driver_refuses_a_missing_parameter_file(tmp_path):
     assert run.main(["--params", str(tmp_path / "none.json"), "--mode", "L", "--dc", "0", "--cycles", "16",
                      "--out", str(tmp_path / "bits.txt"), "--build", str(tmp_path / "build")]) == 1
+
+
+# summing-node error beyond the swing
+
+RECORDED = os.path.join(os.path.dirname(__file__), "cases", "model_match_params_tt.json")
+
+
+def with_tables(error_of, **figures):
+    """The recorded tt parameters with every table of mode L replaced by error_of(state, gain) at its own states."""
+    with open(RECORDED) as handle:
+        parameters = json.load(handle)
+    for ota in ("ota1", "ota2"):
+        section = parameters["L"][ota]
+        section.update(figures.get(ota, {}))
+        for side in ("high", "low"):
+            rows = section[f"summing_error_{side}"]
+            section[f"summing_error_{side}"] = [[state, error_of(state, section["gain"])] for state, _ in rows]
+    return parameters
+
+
+def test_a_table_of_x_over_gain_is_the_linear_leak(verilator, tmp_path):
+    parameters = with_tables(lambda state, gain: state / gain)
+    args = run.plusargs_of(parameters, "L")
+    start = (1.6, 1.65, 1)
+    x1, x2 = run.states(verilator, str(tmp_path), "L", IMPOSED[:96], parameters, dc=0.3, start=start,
+                        overrides={"noise": 0})
+    figures = {name: args[name] for name in ("gain1", "gain2", "tau1", "tau2", "slew1", "slew2", "high1", "low1",
+                                             "high2", "low2", "g1", "g2", "g3")}
+    expected = reference(96, dc=0.3, imposed=IMPOSED[:96], start=start, states=True, **figures)
+    assert np.max(x1) > args["high1"] - 0.1 and np.max(x2) > 1.6
+    assert np.allclose(x1, expected[:, 0], rtol=0, atol=1e-9)
+    assert np.allclose(x2, expected[:, 1], rtol=0, atol=1e-9)
+
+
+def test_a_doubled_error_moves_the_target_known_answer(verilator, tmp_path):
+    # one cycle from x1 = 1.6 V with no settling; beyond the swing s the table starts from s / A, so
+    # h(x) = (2 x - s) / A and x + (1 + G1) h(x) = 1.6 + h(1.6) + G1 (0.3 - 0.4)
+    gain = 50.0
+    quick = {"gain": gain, "loop_crossover_hz": 1e12, "slew_v_per_s": 1e15}
+    parameters = with_tables(lambda state, _: 2 * state / gain, ota1=quick, ota2=quick)
+    g1 = parameters["ratios"]["g1"]
+    swing = parameters["L"]["ota1"]["swing_high_v"]
+    assert swing < 1.5
+    x1, _ = run.states(verilator, str(tmp_path), "L", [1], parameters, dc=0.3, start=(1.6, 0.0, 1),
+                       overrides={"noise": 0})
+    doubled = (1.6 + (3.2 + g1 * swing) / gain + g1 * (0.3 - 0.4)) / (1 + 2 * (1 + g1) / gain)
+    linear = (1.6 + 1.6 / gain + g1 * (0.3 - 0.4)) / (1 + (1 + g1) / gain)
+    assert x1[0] == pytest.approx(doubled, abs=1e-9)
+    assert abs(linear - doubled) > 1e-4
+
+
+@pytest.mark.parametrize("text", [
+    "1 1 1.4 0.01\n1 1 1.7\n1 -1 -1.4 -0.01\n1 -1 -1.7 -0.4\n2 1 1.4 0.01\n2 1 1.7 0.4\n2 -1 -1.4 -0.01\n2 -1 -1.7 -0.4\n",
+    "1 1 1.4 0.01\n1 1 1.7 0.4\n",
+    "3 1 1.4 0.01\n3 1 1.7 0.4\n",
+    "1 1 1.7 0.4\n1 1 1.4 0.01\n1 -1 -1.4 -0.01\n1 -1 -1.7 -0.4\n2 1 1.4 0.01\n2 1 1.7 0.4\n2 -1 -1.4 -0.01\n"
+    "2 -1 -1.7 -0.4\n",
+    None,
+])
+def test_a_missing_or_garbled_errors_file_fails(verilator, tmp_path, text):
+    errors = tmp_path / "errors.txt"
+    if text is not None:
+        errors.write_text(text)
+    out = tmp_path / "bits.txt"
+    with pytest.raises(run.ModelError):
+        run.execute(verilator, {"out": str(out), "errors": str(errors)}, 8, 1, {}, None, str(out))
+
+
+def test_a_missing_table_fails(verilator, tmp_path):
+    parameters = with_tables(lambda state, gain: state / gain)
+    del parameters["L"]["ota1"]["summing_error_low"]
+    with pytest.raises(run.ModelError):
+        run.states(verilator, str(tmp_path), "L", IMPOSED[:8], parameters)

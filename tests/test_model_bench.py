@@ -70,7 +70,8 @@ def test_noise_of_known_answer_and_order():
 
 
 QUIET_OTAS = {"gain": 1e6, "loop_crossover_hz": 1e9, "slew_v_per_s": 1e12, "swing_high_v": 1.4,
-              "swing_low_v": -1.4}
+              "swing_low_v": -1.4, "clip_high_v": 1.7, "clip_low_v": -1.7,
+              "summing_error_high": [[1.4, 0.01], [1.7, 0.4]], "summing_error_low": [[-1.4, -0.01], [-1.7, -0.4]]}
 
 
 def quiet_params(white_v2_per_hz):

@@ -182,3 +182,43 @@ def test_fitted_offsets_known_answer(verilator, tmp_path, offsets):
     assert found == pytest.approx(offsets, abs=1e-7)
     assert match.rms(x1_model - x1[32:]) < 1e-6
     assert match.rms(x2_model - x2[32:]) < 1e-6
+
+
+# offset spread across the inputs
+
+def test_spreads_known_answer():
+    offsets = {-0.2: (1e-4, -6e-4), 0.0: (1.1e-4, 1.4e-4), 0.2: (0.9e-4, 1.9e-4)}
+    assert match.spreads(offsets) == pytest.approx((2e-5, 7.9e-4))
+    flipped = {vin: (second, first) for vin, (first, second) in offsets.items()}
+    assert match.spreads(flipped) == pytest.approx((7.9e-4, 2e-5))
+
+
+@pytest.mark.parametrize("offsets", [
+    {0.2: (1e-4, 2e-4)},
+    {-0.2: (1e-4, 2e-4), 0.2: (float("nan"), 2e-4)},
+    {-0.2: (1e-4,), 0.2: (1e-4, 2e-4)},
+])
+def test_spreads_refuse_short_or_garbled_offsets(offsets):
+    with pytest.raises(match.MatchError):
+        match.spreads(offsets)
+
+
+def test_an_input_gain_slip_shows_in_the_spread(verilator, tmp_path, monkeypatch):
+    """A model whose input gain is 0.95 fitted to the recorded runs: its offsets take up 5 % of each input."""
+    plusargs = run.plusargs_of
+    monkeypatch.setattr(run, "plusargs_of", lambda params, mode: dict(plusargs(params, mode), gin=0.95))
+    fitted = {}
+    for vin, (bits, x1, x2) in recorded().items():
+        fitted[vin], x1_model, _ = match.state_run(verilator, recorded_params(), vin, bits, x1, x2, str(tmp_path))
+        assert fitted[vin][0] == pytest.approx(0.05 * vin, abs=5e-4)
+        assert 1e3 * match.rms(x1_model - x1[32:]) < bound("model_state")
+    spread1, _ = match.spreads(fitted)
+    assert 1e3 * spread1 == pytest.approx(20.0, rel=0.05)
+    assert 1e6 * spread1 > 100 * bound("model_offset1_spread")
+
+
+def test_an_offset_fit_that_does_not_settle_fails(verilator, tmp_path, monkeypatch):
+    monkeypatch.setattr(match, "FIT_ROUNDS", 1)
+    bits, x1, x2 = recorded()[0.2]
+    with pytest.raises(match.MatchError, match="did not settle"):
+        match.state_run(verilator, recorded_params(), 0.2, bits, x1, x2, str(tmp_path))

@@ -118,9 +118,9 @@ def test_tables_refuse_garbled_files(tmp_path):
 # slew and swing
 
 
-def step_response(slew, sign=1.0, tau=40e-9, kick=0.5, step=0.5, clip=1.3):
+def step_response(slew, sign=1.0, tau=40e-9, kick=0.5, step=0.5, clip=1.3, hard=1.7):
     """Differential output and summing-node error of one fixture, as the slew deck's columns."""
-    time = np.concatenate([np.arange(0, 3e-6, 1e-9), np.arange(3e-6, 12e-6, 10e-9)])
+    time = np.concatenate([np.arange(0, 3e-6, 1e-9), np.arange(3e-6, 20e-6, 10e-9)])
     out = np.zeros(len(time))
     # kick, then slewing, then single-pole settling to -step
     start = params.STEP_END_S
@@ -134,11 +134,11 @@ def step_response(slew, sign=1.0, tau=40e-9, kick=0.5, step=0.5, clip=1.3):
         else:
             out[index] = -step + linear * math.exp(-(moment - slew_end) / tau)
     ramp = time >= params.RAMP_START_S
-    out[ramp] = -step - 0.2e6 * (time[ramp] - params.RAMP_START_S)
+    out[ramp] = -np.minimum(step + 0.2e6 * (time[ramp] - params.RAMP_START_S), hard)
     summing = np.full(len(time), 4e-3)
     beyond = ramp & (np.abs(out) > clip)
     summing[beyond] += 0.5 * (np.abs(out[beyond]) - clip)
-    return time, sign * out, sign * summing
+    return time, sign * out, -sign * summing
 
 
 def fixture_columns(response):
@@ -172,6 +172,35 @@ def test_clip_refuses_a_ramp_without_clip():
     time, out, summing = step_response(3e6, clip=5)
     with pytest.raises(ParamsError, match="no clip"):
         params.clip_level(time, out, summing)
+
+
+def test_hard_clip_and_error_table_known_answer():
+    time, out, summing = step_response(3e6, sign=-1, clip=1.3, hard=1.7)
+    assert params.hard_clip(time, out) == pytest.approx(1.7, abs=1e-9)
+    rows = params.error_table(time, out, summing, 1.32, 1.7)
+    assert len(rows) == params.ERROR_POINTS
+    assert rows[0][0] == pytest.approx(1.32) and rows[-1][0] == pytest.approx(1.7)
+    # the ramp's error is 4 mV of drive, gone once the output stops, plus 0.5 (x - 1.3) beyond 1.3 V, read at
+    # the first sample past each point, 2 mV of output apart
+    for state, error in rows[:-1]:
+        assert error == pytest.approx(0.5 * (state - 1.3), abs=1.1e-3)
+    # the last sample before the flat sees half the ramp's slope, so half the drive stays in
+    assert rows[-1][1] == pytest.approx(0.5 * (1.7 - params.CLIP_FLAT_V - 1.3), abs=4e-3)
+
+
+def test_hard_clip_refuses_a_moving_or_short_ramp():
+    time, out, summing = step_response(3e6, hard=5.0)
+    with pytest.raises(ParamsError, match="still moves"):
+        params.hard_clip(time, out)
+    short = time <= 12e-6
+    with pytest.raises(ParamsError, match="before its ramp ends"):
+        params.hard_clip(time[short], out[short])
+
+
+def test_error_table_refuses_an_error_that_does_not_grow():
+    time, out, summing = step_response(3e6, clip=1.3, hard=1.7)
+    with pytest.raises(ParamsError, match="does not grow"):
+        params.error_table(time, out, -summing, -1.32, -1.7)
 
 
 def test_slew_refuses_a_step_that_never_settles():
@@ -261,9 +290,13 @@ GOOD = {
     "comparator": {"offset_v": 1e-5, "hysteresis_v": 0.0},
     "L": {
         "ota1": {"gain": 2500.0, "loop_crossover_hz": 4e6, "slew_v_per_s": 2.7e6, "swing_high_v": 1.4,
-                 "swing_low_v": -1.4},
+                 "swing_low_v": -1.4, "clip_high_v": 1.7, "clip_low_v": -1.7,
+                 "summing_error_high": [[1.4, 0.01], [1.6, 0.05], [1.7, 0.4]],
+                 "summing_error_low": [[-1.4, -0.01], [-1.6, -0.05], [-1.7, -0.4]]},
         "ota2": {"gain": 1000.0, "loop_crossover_hz": 1.6e6, "slew_v_per_s": 1.1e6, "swing_high_v": 1.4,
-                 "swing_low_v": -1.4},
+                 "swing_low_v": -1.4, "clip_high_v": 1.7, "clip_low_v": -1.7,
+                 "summing_error_high": [[1.4, 0.01], [1.6, 0.05], [1.7, 0.4]],
+                 "summing_error_low": [[-1.4, -0.01], [-1.6, -0.05], [-1.7, -0.4]]},
         "noise": {"white_v2_per_hz": 1e-15, "flicker_v2_per_hz_at_1hz": 9e-12, "slope": 0.85,
                   "sampled_v": 6e-5},
     },
@@ -274,7 +307,12 @@ def test_plusargs_of_a_good_file():
     args = run.plusargs_of(GOOD, "L")
     assert args["tau1"] == pytest.approx(1 / (2 * math.pi * 4e6))
     assert args["kelvin"] == pytest.approx(300.15)
-    assert args["low2"] == -1.4
+    assert args["low2"] == -1.7
+    # each table starts from the linear error at the swing, 1.4 V / 2500
+    rows = run.error_rows(GOOD, "L")
+    assert [row[:3] for row in rows[:3]] == [(1, 1, 1.4), (1, 1, 1.6), (1, 1, 1.7)]
+    assert [row[3] for row in rows[:3]] == pytest.approx([0.00056, 0.04056, 0.39056])
+    assert [row[3] for row in rows[3:6]] == pytest.approx([-0.00056, -0.04056, -0.39056])
     assert (args["g1"], args["g2"], args["g3"]) == (0.3998, 0.3994, 0.4)
 
 
@@ -283,6 +321,8 @@ def test_plusargs_of_a_good_file():
     (("L", "noise", "slope"), "0.85"),
     (("cs1_f",), float("nan")),
     (("L", "ota2", "swing_low_v"), 0.3),
+    (("L", "ota1", "clip_high_v"), 1.3),
+    (("L", "ota2", "clip_low_v"), None),
     (("L", "noise", "sampled_v"), -1e-5),
     (("ratios", "g1"), None),
     (("ratios", "g3"), "0.4"),
@@ -301,6 +341,27 @@ def test_plusargs_refuse_garbled_files(path, value):
         run.plusargs_of(table, "L")
     with pytest.raises(run.ModelError):
         run.plusargs_of(GOOD, "H")
+
+
+@pytest.mark.parametrize("side, rows", [
+    ("high", None),
+    ("high", [[1.4, 0.01]]),
+    ("low", [[-1.4, -0.01], [-1.6, float("nan")], [-1.7, -0.4]]),
+    ("high", [[1.4, 0.01], [1.6], [1.7, 0.4]]),
+    ("high", [[1.4, 0.01], [1.6, 0.5], [1.7, 0.4]]),
+    ("high", [[1.45, 0.01], [1.6, 0.05], [1.7, 0.4]]),
+    ("low", [[-1.4, -0.01], [-1.6, -0.05], [-1.65, -0.4]]),
+    ("low", "garbled"),
+])
+def test_error_tables_refuse_garbled_files(side, rows):
+    table = copy.deepcopy(GOOD)
+    if rows is None:
+        del table["L"]["ota2"][f"summing_error_{side}"]
+    else:
+        table["L"]["ota2"][f"summing_error_{side}"] = rows
+    run.plusargs_of(table, "L")
+    with pytest.raises(run.ModelError):
+        run.error_rows(table, "L")
 
 
 # ngspice runs

@@ -7,7 +7,7 @@ gwasd2 model parameters, ota slew and output swing
 .option gmin=1e-15
 
 * each ota in its integrating phase gets a fast charge step at its summing nodes, which slews it,
-* then a slow charge of about twice its swing, which drives it into its clip
+* then a slow charge ramp that drives it into its clip and holds it there until its output is flat
 .subckt step_fixture1 vdd modes sign=1
 xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support
 rspare vdd ib2 1k
@@ -15,7 +15,7 @@ xota vdd 0 sp sn op on vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
 xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
 xservo op on sp sn vcm cmfb dc_servo
 istep sp sn pulse(0 {sign*0.625p/3n} 50n 1n 1n 2n 1)
-iswing sp sn pulse(0 {sign*2.5p/8u} 3u 10n 10n 8u 1)
+iswing sp sn pulse(0 {sign*2.5p/8u} 3u 10n 10n 16u 1)
 .ends step_fixture1
 
 .subckt step_fixture2 vdd modes sign=1
@@ -25,7 +25,7 @@ xota vdd 0 sp sn op on vcm cmfb p1 p1b p2 p2b ib gwasd2_ota2
 xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int2_network
 xservo op on sp sn vcm cmfb dc_servo
 istep sp sn pulse(0 {sign*0.25p/3n} 50n 1n 1n 2n 1)
-iswing sp sn pulse(0 {sign*1p/8u} 3u 10n 10n 8u 1)
+iswing sp sn pulse(0 {sign*1p/8u} 3u 10n 10n 16u 1)
 .ends step_fixture2
 
 vdd vdd 0 {vdd}
@@ -36,7 +36,7 @@ xrise2 vdd modes step_fixture2 sign=1
 xfall2 vdd modes step_fixture2 sign=-1
 
 * the step needs fine time points only near its edges
-.tran 1n 12u 0 10n
+.tran 1n 20u 0 10n
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,13 @@
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8+sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)+sw_vth0_sky130_fd_pr__nfet_01v8_mc}
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w} nf = {nf}
+* + deltox = 0.3*(sw_tox_lv_corner - sw_tox_lv_nom) + sw_mm_tox_lv * mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
++ delvto = {0.1+swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}
+.ends sky130_fd_pr__nfet_01v8
+
+.subckt  sky130_fd_pr__pfet_01v8_lvt  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
+Msky130_fd_pr__pfet_01v8_lvt  d g s b plowvt_model l = {l} w = {w} nf = {nf}
++ delvto = {(sw_vth0_sky130_fd_pr__pfet_01v8_lvt+sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc)*(0.005*8/l+0.995)+sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*mult)+sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc}
+.ends sky130_fd_pr__pfet_01v8_lvt

@@ -106,11 +106,12 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | draws gwasd2_ota1 and gwasd2_integrator1 with Magic and writes their GDS and the core's LEF under `build/layout/` (every target above builds it too) |
 | `make merged` | extracts the drawn cells with `signoff extract` and writes their netlists with the parallel fingers of each device merged under `build/merged/`, which both configurations simulate (every target above builds it too) |
 | `make wiring` | extracts the drawn cells and writes `benches/core_wiring.sp`, the core's summing-node and output wiring for the small-signal decks |
+| `make offset-sources` | runs the study of the first integrator's offset by device group, 20 seeds and one offset transient a device, into `build/study/offset_sources/` (about 6,000 core-seconds, outside CI) |
 | `make cost-study` | runs the simulation-cost study of the Run times section, the merged fingers and every solver setting on the loop opened at the DAC gates, into `build/study/` (about an hour on 7 cores, outside CI) |
 | `make crossings` | runs each block's shortest bench at the five corner crossings and the 20-seed offset at ss_cold and ff_hot, and writes `doc/crossings.rst` (about 25 minutes on 8 cores, outside CI) |
 | `make doc/core_layout.png` | renders the drawn core for the datasheet |
 | `make rtl` | compiles gwasd2_sinc3 with Icarus for the `d_cosim` instance in the modulator deck (every target above builds it too) |
-| `make model` | runs the model bench at tt: the integrator gain benches and block simulations, the amplitude sweep in both modes, and the noise comparison (about 4.5 minutes) |
+| `make model` | runs the model bench at tt: the integrator gain benches and block simulations, the amplitude sweep in both modes, the noise comparison and the recovery from overload against return level (about 10 minutes) |
 | `make bits` | runs the model bench at tt and writes the model bitstreams in `tests/cases/` that the decimator bench reads |
 | `make decimator` | runs the decimator bench (Icarus against the numpy reference) into `build/decimator` |
 | `make flow` | runs the decimator through the OpenROAD flow for sky130hd into `build/flow` (about 2.5 minutes) |
@@ -126,14 +127,14 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, I
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits on the SKY130 kit |
 | `layout/` | the Magic script that draws the first integrator and OTA1 from the kit's device generators, its common procedures, and the script that merges the parallel fingers of the extraction |
-| `benches/` | ngspice testbenches, one for each bench of `signoff/gwasd2.toml` (among them the stress transient and the two integrator gain benches), and the integrator networks that the small-signal decks share |
+| `benches/` | ngspice testbenches, one for each bench of `signoff/gwasd2.toml` (among them the stress transient and the two integrator gain benches), the integrator networks that the small-signal decks share, and the control blocks that the loop-gain decks and the gain benches share |
 | `measure/` | the measurements: the whole-modulator transient and its decimator words, the stress transient, SNDR, the numpy reference of the decimator with its bench, the flow's reports, and the core-wiring extraction |
-| `model/` | the real-number SystemVerilog model of the loop, the script that takes its parameters from block simulations, its driver, and the model and model_match benches |
+| `model/` | the real-number SystemVerilog model of the loop, the script that takes its parameters from block simulations, its driver, its recovery from overload, and the model and model_match benches |
 | `rtl/` | the sinc3 decimator in SystemVerilog and its self-checking Icarus bench |
 | `flow/` | the decimator's OpenROAD flow script, `config.mk` and SDC |
 | `signoff/` | the locked limits and corners, the two configurations (`gwasd2.toml` of kind models, `gwasd2_integrator1.toml` of kind analog for the drawn core) and `pending` |
 | `crossings/` | the corner crossings and the script that runs them |
-| `study/` | the simulation-cost study, on `benches/modulator_open.sp`, the loop opened at the DAC gates |
+| `study/` | the simulation-cost study, on `benches/modulator_open.sp`, the loop opened at the DAC gates, and the study of the offset's sources |
 | `tests/` | tests of the measurements and of the small-signal benches, and planted faults |
 | `doc/` | datasheet with its generated results table and its plot script, design review, design failures, corner crossings |
 
