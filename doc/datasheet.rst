@@ -226,9 +226,65 @@ An input beyond the full scale of 0.4 V differential overloads the loop. The bit
 
 The stress testbench runs these events in one transient of 496 cycles at each corner. After reset it holds +0.1 V in mode L for 32 cycles, -0.6 V for 48 cycles and -0.1 V for 80 cycles. It then changes to mode H, with the clock going from 256 kHz to 1.024 MHz, for 128 cycles at -0.1 V, and then overloads at +0.6 V for 48 cycles and returns to +0.35 V for 160 cycles. Each figure reads its own segment. A 32-cycle window holds the density where its ones are within one count of the expected number and it holds at least one minority decision, so an all-ones window never counts at +0.35 V. The figures below come from the CI run of |run|, with the first integrator and OTA1 extracted.
 
-STRESS_TABLE
+.. list-table::
+   :header-rows: 1
 
-A negative rail distance is an edge spike past a rail at the start of a phase. Between edges the outputs sit within a few mV of the rails. At the change of mode OTA1's output common mode jumps by 0.20 to 0.46 V and falls back by about a third each cycle. Near full scale the integrators unwind slowly, because the loop's net step is the small difference between the input and the reference, so after the return to +0.35 V the ones run on for about 90 cycles before the first zero.
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cycles from the return to -0.1 V in mode L to the start of the first 32-cycle window from which every window holds 11 to 13 ones
+     - ``overload_recovery``
+     - at most 40
+     - 31
+     - 24
+     - 29
+   * - 32 equal decisions in a row from that return to the end of mode H at -0.1 V
+     - ``overload_lock``
+     - none
+     - none
+     - none
+     - none
+   * - mode-H cycles until the output common mode of both OTAs stays within 50 mV of VCM
+     - ``mode_change_settle``
+     - at most 8
+     - 5
+     - 5
+     - 6
+   * - ones density over the last 96 of the 128 mode-H cycles at -0.1 V, off 0.375
+     - ``mode_change_density``
+     - at most 0.02
+     - 0
+     - 0
+     - 0
+   * - least distance of an integrator output from a rail at -0.6 V in mode L
+     - ``overload_rail_distance``
+     - none
+     - -0.101 V
+     - -0.078 V
+     - 0.016 V
+   * - cycles from the return to +0.35 V in mode H to the start of the first 32-cycle window from which every window holds 29 to 31 ones and a zero
+     - ``overload_h_recovery_tt``, ``_ss_cold``, ``_ff_hot``
+     - at most 77, 75 and 77 (the model's 61, 59 and 61 plus 16)
+     - 57
+     - 57
+     - 52
+   * - no zero in the last 48 cycles at +0.35 V
+     - ``overload_h_lock``
+     - none
+     - none
+     - none
+     - none
+   * - least distance of an integrator output from a rail at +0.6 V in mode H
+     - ``overload_h_rail_distance``
+     - none
+     - -0.097 V
+     - -0.075 V
+     - -0.060 V
+
+A negative rail distance is an edge spike past a rail at the start of a phase. Between edges the outputs sit within a few mV of the rails. At the change of mode OTA1's output common mode jumps by 0.20 to 0.46 V and falls back by about a third each cycle. Near full scale the integrators unwind slowly, because the loop's net step is the small difference between the input and the reference, so after the return to +0.35 V the first zero comes 84 to 89 cycles later on transistors and 91 to 93 in the model.
 
 Recovery against the return level comes from the model, with its noise off, after 48 cycles of overload at 0.6 V of the return's sign (figure below). The model takes each OTA's hard clip and its summing-node error from the swing out to that clip from the slew deck at the same corner, so that it unwinds as the transistors do near the rails. The stress rows bound the transistors' return to +0.35 V in mode H by the model's figure at the same corner plus 16 cycles.
 
@@ -350,7 +406,7 @@ The noise figures are estimates. ngspice has no periodic noise analysis and its 
 
 Only the first integrator and OTA1 are drawn, and their extraction holds capacitance only. OTA2, the second integrator, the comparator, the clock generator and the bias block are simulated from their schematics with estimated wire loads. The decimator's GDS comes from the stock flow, but there is no chip-level layout that places it beside the modulator.
 
-The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model takes G1, G2 and G3 from the integrator gain benches and its OTA, noise and comparator figures from block simulations at the same corner. The gain benches reverse their input every second step while the DAC alternates, so that the integrator's own offset and its finite-gain leak stay out of the gains. The model is checked against the transistors in four ways. The ones density at -0.2, 0 and +0.2 V in mode L must agree (row ``model_match``). Driven by each of those transistor runs' own bits, its x1 and x2 must follow the transistors' within 1 mV rms over cycles 33 to 256 (rows ``model_state`` and ``model_state_step``), with one fitted input offset per integrator and its noise off. A true offset does not depend on the input, so the first integrator's fitted offset may move by at most 0.1 mV over the three inputs and the second's by at most 0.5 mV (rows ``model_offset1_spread`` and ``model_offset2_spread``). That bounds the model's input gain against the transistors' to 0.025 % at the first integrator and its G3 to 0.00125 at the second. Its in-band noise, from its own bitstream with and without its noise sources, must lie within 0.5 dB of the noise estimate (rows ``model_noise_l`` and ``model_noise_h``), which a model without its sampled wideband noise term fails at -0.96 dB. The state rows hardly see OTA1's DC gain, whose mean leak the fitted offset takes up. The first integrator's input gain equals its DAC gain in the loop to better than 0.01 % at every corner (the spread of its fitted offset), which is finer than the gain bench resolves, so the model uses G1 for both.
+The SNDR rows come from the model, because a 2^20-bit record is far too long for a transistor transient. The model takes G1, G2 and G3 from the integrator gain benches and its OTA, noise and comparator figures from block simulations at the same corner. The gain benches reverse their input every second step while the DAC alternates, so that the integrator's own offset and its finite-gain leak stay out of the gains. The model is checked against the transistors in four ways. The ones density at -0.2, 0 and +0.2 V in mode L must agree (row ``model_match``). Driven by each of those transistor runs' own bits, its x1 and x2 must follow the transistors' within 1 mV rms over cycles 33 to 256 (rows ``model_state`` and ``model_state_step``), with one fitted input offset per integrator and its noise off. A true offset does not depend on the input, so the first integrator's fitted offset may move by at most 0.1 mV over the three inputs and the second's by at most 0.5 mV (rows ``model_offset1_spread`` and ``model_offset2_spread``). That bounds the model's input gain against the transistors' to 0.025 % at the first integrator and its G3 to 0.00125 at the second. Its in-band noise, from its own bitstream with and without its noise sources, must lie within 0.5 dB of the noise estimate (rows ``model_noise_l`` and ``model_noise_h``), which a model without its sampled wideband noise term failed at -0.96 dB in a review of 8b2e18c. The state rows hardly see OTA1's DC gain, whose mean leak the fitted offset takes up. In the CI run of |run| the first integrator's fitted offset moved by 1 to 7 uV over the three inputs, so its input gain equals its DAC gain in the loop to 0.002 %. That is finer than its gain bench resolves (two input patterns gave 0.9996 and 1.0008 of the DAC gain at tt in mode L), so the model uses G1 for both.
 
 Every item that is open in ``signoff/pending`` is listed below with its best figure in the run of the results table.
 

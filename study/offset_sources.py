@@ -11,6 +11,9 @@ import statistics
 import subprocess
 import sys
 
+from model import params
+from study import cost
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "study", "offset_sources")
 SEEDS_OUT = os.path.join(OUT, "seeds")
@@ -314,18 +317,15 @@ def devices(cells_path, constants, kit=KIT):
 
 
 def header(run_folder, mismatch):
-    with open(os.path.join(run_folder, "run.sp")) as handle:
-        lines = handle.read().splitlines()
     try:
-        end = lines.index(".include cells.spice")
-    except ValueError:
-        raise StudyError(f"{run_folder}/run.sp includes no cells.spice") from None
-    head = lines[1:end]
+        head = cost.header(run_folder).splitlines()
+    except cost.StudyError as error:
+        raise StudyError(str(error)) from None
     switch = [index for index, line in enumerate(head) if line.replace(" ", "").startswith(".paramMC_MM_SWITCH=")]
     if len(switch) != 1:
         raise StudyError(f"{run_folder}/run.sp sets MC_MM_SWITCH {len(switch)} times")
     head[switch[0]] = f".param MC_MM_SWITCH={1 if mismatch else 0}"
-    return "\n".join(head + [f".include {os.path.join(run_folder, 'cells.spice')}"])
+    return "\n".join(head)
 
 
 def body():
@@ -396,19 +396,11 @@ def log_text(folder, deck):
 
 def figures(text, where, names=FIGURES):
     """The deck's figures, each printed once as a finite number."""
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-        if len(values) != 1:
-            raise StudyError(f"{where}: {name} printed {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise StudyError(f"{where}: {name} is not a number: {values[0]!r}") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{where}: {name} is not finite")
-        found[name] = value
-    return found
+    printed = params.parse_figures(text)
+    try:
+        return {name: params.need(printed, name, where) for name in names}
+    except params.ParamsError as error:
+        raise StudyError(str(error)) from None
 
 
 def instance_values(text, found, where, parameter=None):
