@@ -19,7 +19,7 @@ OUT = os.path.join(ROOT, "build", "study", "offset_sources")
 SEEDS_OUT = os.path.join(OUT, "seeds")
 DECK = os.path.join(ROOT, "benches", "offset.sp")
 CONFIG = "signoff/gwasd2.toml"
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "continuous")
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous")
 
 SEEDS = 20
 JOBS = 3
@@ -661,6 +661,8 @@ def main():
     for tool in ("ngspice", "signoff"):
         if not shutil.which(tool):
             raise StudyError(f"{tool} is not on the path")
+    if not os.environ.get("PDK_ROOT"):
+        raise StudyError("$PDK_ROOT is not set")
     for path in (DECK, os.path.join(ROOT, "build", "merged", "gwasd2_integrator1.spice"), KIT):
         if not os.path.exists(path):
             raise StudyError(f"{path} is missing")
