@@ -3,6 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/gwasd2.toml
 VIN ?= 0.1
 MODE ?= 0
+CHOP ?= 0
 SIM := build/signoff/gwasd2.sim.modulator/spec/modulator
 
 .PHONY: all setup build layout merged rtl wiring crossings cost-study offset-sources flow run test signoff lock clean decimator model bits results plots cost
@@ -69,9 +70,9 @@ flow:
 
 # one whole-modulator transient took 5 to 7 minutes at tt on one core of this machine
 run: build
-	@echo "make run: the whole modulator on transistors at tt, $(VIN) V DC in mode $(if $(filter 1,$(MODE)),H,L), 256 cycles after reset"
+	@echo "make run: the whole modulator on transistors at tt, $(VIN) V DC in mode $(if $(filter 1,$(MODE)),H,L)$(if $(filter 1,$(CHOP)), with OTA1 chopped,), 256 cycles after reset"
 	@echo "make run: one ngspice transient of about 5 to 7 minutes, silent until it ends"
-	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) --at mode=$(MODE)
+	signoff sim $(CONFIG) modulator --corner tt --at vin=$(VIN) --at mode=$(MODE) --at chop=$(CHOP)
 	@echo "bitstream, cycles 1 to 256:"
 	@cat $(SIM)/tt_*/bitstream.txt
 

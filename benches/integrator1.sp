@@ -9,9 +9,10 @@ gwasd2 first integrator alone, gain G1 from its steps with the DAC alternating a
 * the input reverses every second step in the middle of phase 2, while Cs1 is off it
 .param tflip={17.25*tclk}
 
-xint vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb x1p x1n gwasd2_integrator1
+xint vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb x1p x1n cid cidb cix cixb cod codb cox coxb gwasd2_integrator1
 xbias vdd 0 ibias mode ib1 ib2 gwasd2_bias
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db gwasd2_clock
+xchop vdd 0 p1d p2d rst chop cid cidb cix cixb cod codb cox coxb gwasd2_chop_clock
 
 * dac gates from a comparator that decides a square wave at fs/2, so y alternates with real gating
 xdac vdd 0 sqp sqn p1 p2d rst dp dpb dn dnb bit gwasd2_comparator
@@ -25,6 +26,9 @@ vvdd vdd 0 {vdd}
 iibias vdd ibias 5u
 vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 50
+* the choppers rest in their direct state
+vchop chop_src 0 0
+rchop chop_src chop 50
 
 * references and common mode, 100 ohm with 100 pF at the pin
 vvrefp vrefp_src 0 1.1

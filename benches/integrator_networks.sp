@@ -58,6 +58,14 @@ vmyp nnp op dc 0
 vmyn nnn on dc 0
 .ends loop_break
 
+* the choppers around ota1, both held direct, with the drawn core's wiring from its extraction
+* sp sn summing nodes, gp gn ota1's gates, op on ota1's outputs, xp xn the integrator's outputs
+.subckt int1_choppers sp sn gp gn op on xp xn vdd
+xchin sp sn gp gn vdd 0 0 vdd vdd 0 gwasd2_chopper
+xchout op on xp xn vdd 0 0 vdd vdd 0 gwasd2_chopper
+xwiring sp sn gp gn op on xp xn core_wiring
+.ends int1_choppers
+
 * first integrator around ota1 (inputs sp sn, outputs op on), with the second integrator's sampling load
 * the dac holds a bit of 1 in phase 2 and is open in phase 1
 .subckt int1_network sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd
@@ -111,9 +119,6 @@ xcin9 sp on sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * reset across ci1
 xsrstp sn op rs rsb vdd 0 gwasd2_switch
 xsrstn sp on rs rsb vdd 0 gwasd2_switch
-
-* wiring of the drawn core outside ota1, from its extraction
-xwiring sp sn op on core_wiring
 
 * c_i2 of the second integrator, on x1 in phase 2 and on vcm in phase 1
 xlsinp op lbp p2 p2b vdd 0 gwasd2_switch
@@ -288,9 +293,10 @@ cw_on on 0 35f
 .subckt ota1_fixture vdd modes ph1=0 rst=0 vz=0 iz=0 icm=0 kill=0 servo=1
 xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support ph1={ph1} rst={rst}
 rib2 vdd ib2 1k
-xota vdd 0 sp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+xota vdd 0 gp gn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
 xbreak oxp oxn op on loop_break vz={vz} iz={iz}
-xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
+xchop sp sn gp gn op on xp xn vdd int1_choppers
+xnet sp sn xp xn vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
 xservo oxp oxn sp sn vcm cmfb dc_servo servo={servo}
 
 * cm injection, and output shorts that kill the cm loop
@@ -319,11 +325,12 @@ xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support
 rib2 vdd ib2 1k
 
 * noise is referred to a source in series with the positive gate
-vnin gp sp dc 0 ac 1
-xota vdd 0 gp sn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+vnin gp cp dc 0 ac 1
+xota vdd 0 gp gn oxp oxn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
 vop oxp op dc 0
 von oxn on dc 0
-xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
+xchop sp sn cp gn op on xp xn vdd int1_choppers
+xnet sp sn xp xn vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
 xservo oxp oxn sp sn vcm cmfb dc_servo
 .ends noise_fixture
 

@@ -1,14 +1,14 @@
 gwasd2 modulator, whole loop on transistors, DC input
 .include spice/gwasd2_modulator.sp
 
-.param vin=0 mode=0
+.param vin=0 mode=0 chop=0
 .param tclk={mode > 0.5 ? 1/1.024e6 : 1/256e3}
 .param trst={4.75*tclk}
 .param tstop={261.5*tclk}
 .param rail1={vin >= 0 ? vdd : 0}
 .param rail2={vin >= 0 ? 0 : vdd}
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk mode rst bit gwasd2_modulator
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk mode chop rst bit gwasd2_modulator
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -31,11 +31,13 @@ rinp vinp_s vinp 1k
 vinn_src vinn_s 0 {0.9 - vin/2}
 rinn vinn_s vinn 1k
 
-* clock, mode and reset through 50 ohm with 2 ns edges
+* clock, mode, chop and reset through 50 ohm with 2 ns edges
 vclk clk_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clk_s clk 50
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
+vchop chop_s 0 {chop*vdd}
+rchop chop_s chop 50
 vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
 rrst rst_s rst 50
 cbit bit 0 10f
@@ -63,11 +65,11 @@ set xtrtol=70
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+save v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.p2) v(xdut.p2d) v(xdut.cid) v(xdut.cidb) v(xdut.cix) v(xdut.cixb) v(xdut.cod) v(xdut.codb) v(xdut.cox) v(xdut.coxb)
 run
 rusage all
 inventory
-wrdata modulator.dat v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+wrdata modulator.dat v(clk) v(rst) v(bit) v(vdd) v(vcm) v(vrefp_src) v(vrefn_src) v(vcm_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.cmfb1) v(xdut.cmfb2) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.p2) v(xdut.p2d) v(xdut.cid) v(xdut.cidb) v(xdut.cix) v(xdut.cixb) v(xdut.cod) v(xdut.codb) v(xdut.cox) v(xdut.coxb)
 eprvcd clk_d rst_d bit_d dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid > decimator.vcd
 .endc
 .end

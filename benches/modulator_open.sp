@@ -2,6 +2,8 @@ gwasd2 modulator with the loop opened at the dac gates, for judging solver setti
 .include spice/gwasd2_switch.sp
 .include spice/gwasd2_bias.sp
 .include spice/gwasd2_clock.sp
+.include spice/gwasd2_chop_clock.sp
+.include spice/gwasd2_chopper.sp
 .include spice/gwasd2_ota1.sp
 .include spice/gwasd2_ota2.sp
 .include spice/gwasd2_integrator1.sp
@@ -21,7 +23,8 @@ gwasd2 modulator with the loop opened at the dac gates, for judging solver setti
 * the blocks of gwasd2_modulator, with the dac gates taken from a second comparator
 xbias vdd 0 ibias mode ib1 ib2 gwasd2_bias
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db gwasd2_clock
-xint1 vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb1 x1p x1n gwasd2_integrator1
+xchop vdd 0 p1d p2d rst chop cid cidb cix cixb cod codb cox coxb gwasd2_chop_clock
+xint1 vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb1 x1p x1n cid cidb cix cixb cod codb cox coxb gwasd2_integrator1
 xint2 vdd 0 x1p x1n vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib2 cmfb2 x2p x2n gwasd2_integrator2
 
 * the loop's comparator still decides on x2 into its own latch, its gating outputs on wire loads alone
@@ -47,6 +50,14 @@ cw_dp dp 0 20f
 cw_dn dn 0 20f
 cw_dpb dpb 0 20f
 cw_dnb dnb 0 20f
+cw_cid cid 0 20f
+cw_cidb cidb 0 20f
+cw_cix cix 0 20f
+cw_cixb cixb 0 20f
+cw_cod cod 0 20f
+cw_codb codb 0 20f
+cw_cox cox 0 20f
+cw_coxb coxb 0 20f
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -74,6 +85,9 @@ vclk clk_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clk_s clk 50
 vmode mode_s 0 {mode*vdd}
 rmode mode_s mode 50
+* the choppers rest in their direct state
+vchop chop_s 0 0
+rchop chop_s chop 50
 vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+2n} 0)
 rrst rst_s rst 50
 cbit bit 0 10f

@@ -90,6 +90,21 @@ if valid = 1
   let density = inoise_spectrum[0]
   set density = $&density
 
+* density at the odd multiples of fs/2, where chopping at fs/2 moves it to baseband, k = 1 to 79
+  if $mode_level > 0.5
+    noise v(xn.op,xn.on) v.xn.vnin lin 40 512k 40.448meg
+  else
+    noise v(xn.op,xn.on) v.xn.vnin lin 40 128k 10.112meg
+  end
+  setplot previous
+  let odd = 2*vector(40)+1
+  let weight = 8/(pi^2*odd^2)
+  let chopped = 40*mean(weight*inoise_spectrum^2)
+* the weight of k above 79, taken at the last density, keeps a white density unchanged
+  let rest = 1-40*mean(weight)
+  let chopped = chopped+rest*inoise_spectrum[39]^2
+  set chopped = $&chopped
+
 * wideband noise of the summing nodes in phase 2
 * the charge that Cs1 leaves on the integrator is set by the summing-node voltage when p2 opens,
 * so that voltage, not the output, is the sampled error referred 1:1 to the input
@@ -102,6 +117,13 @@ if valid = 1
   let ktc_uv = 1e6*sqrt(4*1.380649e-23*$kelvin/($cs1*$osr))
   let sampled_uv = 1e6*$wide/sqrt($osr)
   let noise_uv = sqrt(band_uv^2+ktc_uv^2+sampled_uv^2)
+* with chopping at fs/2 the band holds the square wave's baseband density, (8/pi^2) sum of S(k fs/2)/k^2 over odd k
+  if $mode_level > 0.5
+    let band_chop_uv = 1e6*sqrt($chopped*(4000-0.5))
+  else
+    let band_chop_uv = 1e6*sqrt($chopped*(500-0.5))
+  end
+  let noise_chop_uv = sqrt(band_chop_uv^2+ktc_uv^2+sampled_uv^2)
   let density_nv = 1e9*$density
   echo "input-referred density at 0.5 Hz, nV/rtHz: $&density_nv"
   echo "cs1 and ci1, F: $cs1 $ci1 at $kelvin K"
@@ -118,6 +140,8 @@ if valid = 1
     echo "ktc_uv = $&ktc_uv"
     echo "sampled_uv = $&sampled_uv"
     echo "noise_uv = $&noise_uv"
+    echo "band_chop_uv = $&band_chop_uv"
+    echo "noise_chop_uv = $&noise_chop_uv"
   else
     echo "device noise missing or out of range"
   end

@@ -2,19 +2,25 @@ gwasd2 first integrator, input-referred offset with the DAC alternating
 .include spice/gwasd2_switch.sp
 .include spice/gwasd2_bias.sp
 .include spice/gwasd2_clock.sp
+.include spice/gwasd2_chop_clock.sp
+.param chop=0
 .param tclk={1/256e3}
 .param trst={4.75*tclk}
 .param tstop={47*tclk}
 
-xint vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb x1p x1n gwasd2_integrator1
+xint vdd 0 vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib1 cmfb x1p x1n cid cidb cix cixb cod codb cox coxb gwasd2_integrator1
 xbias vdd 0 ibias mode ib1 ib2 gwasd2_bias
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db gwasd2_clock
+xchop vdd 0 p1d p2d rst chop cid cidb cix cixb cod codb cox coxb gwasd2_chop_clock
 
 * supply, bias and mode L
 vvdd vdd 0 {vdd}
 iibias vdd ibias 5u
 vmode mode_src 0 0
 rmode mode_src mode 50
+* chop through 50 ohm; with chop = 1 the divider toggles the choppers each cycle from the first p1d after reset
+vchop chop_src 0 {chop*vdd}
+rchop chop_src chop 50
 
 * references and common mode, 100 ohm with 100 pF at the pin
 vvrefp vrefp_src 0 1.1

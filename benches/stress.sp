@@ -21,7 +21,7 @@ gwasd2 stress, whole loop on transistors: overload, recovery, a change from mode
 .param tback_h={tchange + 175.75*tfast}
 .param tstop={tchange + 336*tfast}
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk mode rst bit gwasd2_modulator
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk mode chop rst bit gwasd2_modulator
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -59,6 +59,9 @@ rclk clk_s clk 50
 * runs at the new one
 vmode mode_s 0 pwl(0 0 {tchange} 0 {tchange + 2n} {vdd})
 rmode mode_s mode 50
+* the choppers rest in their direct state
+vchop chop_s 0 0
+rchop chop_s chop 50
 vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst + 2n} 0)
 rrst rst_s rst 50
 cbit bit 0 10f

@@ -43,8 +43,11 @@ rrst rst_source rst 1k
 * blocks
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db gwasd2_clock
 xcomparator vdd 0 inp inn p1 p2d rst dp dpb dn dnb bit gwasd2_comparator
-* latch and delayed phases start in a known state
-.nodeset v(bit)=0 v(xcomparator.bitb)={vdd} v(p1d)={vdd} v(p2d)=0
+xchop vdd 0 p1d p2d rst chop cid cidb cix cixb cod codb cox coxb gwasd2_chop_clock
+vchop chop_source 0 {vdd}
+rchop chop_source chop 50
+* latch, delayed phases and divider start in a known state
+.nodeset v(bit)=0 v(xcomparator.bitb)={vdd} v(p1d)={vdd} v(p2d)=0 v(xchop.q)=0 v(xchop.sl)={vdd}
 
 * wire loads
 cw_p1 p1 0 30f $ clock route across the core
@@ -60,6 +63,14 @@ cw_dpb dpb 0 30f $ dac gate route to both integrators
 cw_dn dn 0 30f $ dac gate route to both integrators
 cw_dnb dnb 0 30f $ dac gate route to both integrators
 cw_bit bit 0 20f $ output route to the decimator
+cw_cid cid 0 30f $ chopper route into the core
+cw_cidb cidb 0 30f $ chopper route into the core
+cw_cix cix 0 30f $ chopper route into the core
+cw_cixb cixb 0 30f $ chopper route into the core
+cw_cod cod 0 30f $ chopper route into the core
+cw_codb codb 0 30f $ chopper route into the core
+cw_cox cox 0 30f $ chopper route into the core
+cw_coxb coxb 0 30f $ chopper route into the core
 
 * p1 load
 xload_p1_0 vcm vcm p1 p1b vdd 0 gwasd2_switch
@@ -129,16 +140,60 @@ xload_dn_5 vcm vcm dn dnb vdd 0 gwasd2_switch
 xload_dn_6 vcm vcm dn dnb vdd 0 gwasd2_switch
 xload_dn_7 vcm vcm dn dnb vdd 0 gwasd2_switch
 
+* cid load, two positions of four units
+xload_cid_0 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_1 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_2 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_3 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_4 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_5 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_6 vcm vcm cid cidb vdd 0 gwasd2_switch
+xload_cid_7 vcm vcm cid cidb vdd 0 gwasd2_switch
+
+* cix load, two positions of four units
+xload_cix_0 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_1 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_2 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_3 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_4 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_5 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_6 vcm vcm cix cixb vdd 0 gwasd2_switch
+xload_cix_7 vcm vcm cix cixb vdd 0 gwasd2_switch
+
+* cod load, two positions of four units
+xload_cod_0 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_1 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_2 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_3 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_4 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_5 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_6 vcm vcm cod codb vdd 0 gwasd2_switch
+xload_cod_7 vcm vcm cod codb vdd 0 gwasd2_switch
+
+* cox load, two positions of four units
+xload_cox_0 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_1 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_2 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_3 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_4 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_5 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_6 vcm vcm cox coxb vdd 0 gwasd2_switch
+xload_cox_7 vcm vcm cox coxb vdd 0 gwasd2_switch
+
 * tight tolerances, so that a 10 uV decision is made by the circuit and not by the solver
 .options reltol=1e-6 vntol=1e-8 abstol=1e-14
 .tran 0.1n {tstop} 0 5n
 
 .control
 set num_threads=1
-save v(vdd) v(period_probe) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(bit) v(dp) v(dn)
+save v(vdd) v(period_probe) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(bit) v(dp) v(dn) v(rst) v(cid) v(cidb) v(cix) v(cixb) v(cod) v(codb) v(cox) v(coxb)
 run
 rusage all
 inventory
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata chop.dat v(vdd) v(rst) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(cid) v(cidb) v(cix) v(cixb) v(cod) v(codb) v(cox) v(coxb)
 
 let supply = v(vdd)[0]
 let half = 0.5*supply

@@ -59,6 +59,9 @@ Pins
    * - ``mode``
      - input
      - 0 for mode L, 1 for mode H, CMOS level on ``vdd``
+   * - ``chop``
+     - input
+     - 1 chops OTA1 at fs/2 in either mode, 0 holds both choppers direct, CMOS level on ``vdd``
    * - ``rst``
      - input
      - active high, shorts both integrating capacitors, holds the DAC at y = +1 and holds the decimator in reset

@@ -316,3 +316,36 @@ These cases were found in a review of commit 8b2e18c, with transistor probes and
      - serious
      - Each figure reads its own segment, and a held window must hold a minority decision. The return near full scale lasts 160 cycles, long enough for the first minority decision that the equations put about 90 cycles after the return.
      - ``tests/test_stress.py``
+
+Review of the chopped first integrator
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A unit-switch input chopper (5.1 kohm at ss_cold) in series with OTA1's 1.2 pF of gate puts a pole inside OTA1's loop, which would take the phase margin near 35 to 40 degrees in mode H, and small-signal decks without the choppers would not see it. Two non-overlapping lines used as gate and complement would let both pmos sets conduct in the gap and short the summing nodes.
+     - serious
+     - Four units a position (1.28 kohm at ss_cold). The loop-gain, noise and model parameter fixtures hold both quads conducting, with the drawn core's wiring of the chopper nets. Each quad has its own gate and complement lines.
+     - rows ``ota1_pm``, ``ota1_pm_reset`` and ``chop_phase``
+   * - 28
+     - A 0.3 mV bound on the chopped offset is not a budget, and larger switches raise the injection mismatch.
+     - serious
+     - The input quad opens while the output quad still drives, and the bound is three sigma of the injection residual, written in ``doc/chopper.rst`` before any chopped seed ran. The 0.3 mV target is a stretch row.
+     - rows ``offset_chop`` and ``offset_chop_target``
+   * - 29
+     - No chopped row would fail with a divider that never toggles, since the unchopped loop meets every bound, and mode H, where the phase is shortest, was never run chopped.
+     - serious
+     - The modulator deck counts the swaps and times the chopper edges against the phases. Two chopped runs are in mode H. The model's chopped noise is bounded against the noise deck's chopped estimate.
+     - rows ``chop_swaps``, ``chop_swaps_h``, ``chop_edge_ns``, ``chop_edge_ns_h`` and ``model_noise_chop``, and the fault ``chop_order``
+   * - 31
+     - Six chopped density transients, three long stress transients and three chopped model benches would add about 100 core-minutes.
+     - serious
+     - Chopped density at tt in mode L and at ss_cold and ff_hot in mode H only, chopped SNDR at ff_hot only, and the chopper's fault on the timing bench.
+     - CI wall time in the README

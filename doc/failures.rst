@@ -96,6 +96,15 @@ DAC comparator of the second-integrator bench decided 20 mV wrongly
 First steps after reset twice their size in mode L
    In mode L at tt the first integrator's first five steps after reset alternated between the expected G1 (vin - y Vr) and about twice that, and the steps were regular from the seventh on. Mode H showed nothing of this. The gain benches start their 16 steps at the end of cycle 10. The cause was not looked into further, and the locked start-up row, which counts the common mode from adverse CMFB charge, is met with 10 cycles at worst.
 
+Chopper
+-------
+
+Chopper divider toggled at the end of phase 1
+   The first chopped run (tt, mode L, +0.2 V, schematic) counted 217 swaps in cycles 33 to 256 against 224, with chopper edges up to 1.9 us into phase 2 and x1 reaching 0.345 V from VCM. The divider was a transmission-gate flip-flop clocked by p1d and a local inverted copy of it. At each edge of p1d the copy's one-gate lag left the master's and the slave's input gates conducting together, so d raced through both latches and q sometimes toggled again as p1d fell. The timing bench, which looks at seven swaps, had not shown it. The master now takes phase 2 and the slave phase 1, so both latches are opaque in the dead time.
+
+Chopper divider moved at the end of phase 2
+   With the latches on p1d, p1db, p2d and p2db directly, the next run at tt in mode L counted 224 swaps, but in cycles 4 and 11 the input quad began to open at the fall of p2, before p1d rose, and closed back once the slave opened. At the end of phase 2 the master holds the toggled state, so any conduction of the slave's input gate toggles q. The latches now take local copies of p1d and p2d through two inverters each, so a line must cross mid-supply to move them. The early move stayed, once a run (cycle 11 at +0.2 V, cycle 9 at -0.2 V), each time 3.8 ns after the clock's rise, while p1d, p1db, p2d and rst were steady at their rails. That delay is the decimator bridge's 1 ns event on clk plus the divider's output buffer, and the same run at +0.2 V with the decimator taken out of the deck gave 224 swaps and no chopper edge closer than 11.5 ns to a phase edge (2,146 s of CPU, since ngspice then keeps its own trtol). The divider itself has no path from the clock's rise. The row ``chop_edge_ns`` stays open in ``signoff/pending``.
+
 Model
 -----
 

@@ -155,6 +155,8 @@ def where(text):
         key, _, value = token.partition("=")
         if key == "mode" and value:
             words.append(MODES.get(round(float(value)), f"mode {value}"))
+        elif key == "chop" and value:
+            words.append("chopped" if round(float(value)) else "unchopped")
         elif key == "vin" and value:
             volts = float(value)
             words.append("0 V" if volts == 0 else f"{volts:+g} V")

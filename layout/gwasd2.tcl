@@ -430,7 +430,7 @@ set int1_pitch 14.1
 array set int1_slots {cin -4.4 csn -1.2 csp -1.2 cip 2.0}
 set int1_lines {botp outp outn botn}
 set int1_buses {topp topn sumn sump}
-set int1_control {vss vdd vcm vrefp vrefn p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst rstb}
+set int1_control {vss vdd vcm vrefp vrefn p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst rstb cid cidb cix cixb cod codb cox coxb}
 
 # top and bottom plate of each group
 array set int1_plates {
@@ -718,8 +718,85 @@ proc int1_row {y0 cells tracks exits onlines offlines} {
     }
 }
 
+# chopper quad in one row about the axis, the right half the mirror image of the left with p and n exchanged
+# cells listed from the axis outward as {shared other on onb}
+proc int1_chopper {y0 axis cells mirror onlines offlines} {
+    global int1_chop
+    set ya [expr {$y0 + 1.4}]
+    set yb [expr {$y0 + 2.52}]
+    set ys [expr {$y0 + 5.6}]
+    lassign [int1_pin gwasd2_switch a] pa
+    lassign [int1_pin gwasd2_switch b] pb
+    lassign [int1_pin gwasd2_switch on] pon yon
+    lassign [int1_pin gwasd2_switch onb] - yonb
+    set width [expr {2 * [lindex [int1_pin gwasd2_switch vdd] 0]}]
+
+    foreach sign {-1 1} {
+        set k 0
+        foreach spec $cells {
+            if {$sign > 0} {
+                set spec [lmap net $spec {expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}}]
+            }
+            lassign $spec shared other on onb
+            set outer [expr {$axis + $sign * ($width / 2.0 + $width * ($k + 1))}]
+            common_place gwasd2_switch $outer $y0 [expr {$sign < 0 ? 0 : "h"}]
+            set xa [expr {$outer - $sign * $pa}]
+            set xb [expr {$outer - $sign * $pb}]
+            set xg [expr {$outer - $sign * $pon}]
+            set t [lsearch $onlines $on]
+            set yt [expr {$t == 0 ? $ya : $yb}]
+            int1_stack $xa $ys 1 2
+            int1_stack $xb $yt 1 2
+            lappend spans($sign,s) $xa
+            lappend spans($sign,$t) $xb
+            set int1_chop($shared) $ys
+            set int1_chop($other,$sign) $yt
+
+            # gates to metal3 lines below and above, a shield track between the two lines
+            foreach py [list $yon $yonb] yl [list [expr {$y0 - 1.0 - 1.6 * $t}] \
+                [expr {$y0 + 9.0 + 1.6 * [lsearch $offlines $onb]}]] {
+                set py [expr {$y0 + $py}]
+                int1_stack $xg $py 1 2
+                int1_rect m2 [expr {$xg - 0.15}] $py [expr {$xg + 0.15}] $yl
+                int1_stack $xg $yl 2 3
+            }
+            incr k
+        }
+    }
+    set int1_chop(middle) [expr {$width / 2.0 + $width * $k / 2.0}]
+    set int1_chop(end) [expr {$width / 2.0 + $width * $k}]
+
+    # shared tracks, each on its own half
+    foreach sign {-1 1} {
+        set xs [lsort -real $spans($sign,s)]
+        int1_rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$ys - 0.18}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$ys + 0.18}]
+    }
+
+    # other tracks, crossed in the gap at the axis, one net on metal3 and one on metal2
+    set xs [lsort -real $spans(-1,0)]
+    int1_rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$ya - 0.18}] [expr {$axis - 0.6}] [expr {$ya + 0.18}]
+    set xs [lsort -real $spans(1,1)]
+    int1_rect m2 [expr {$axis + 0.6}] [expr {$yb - 0.18}] [expr {[lindex $xs end] + 0.2}] [expr {$yb + 0.18}]
+    int1_stack [expr {$axis - 0.6}] $ya 2 3
+    int1_stack [expr {$axis + 0.6}] $yb 2 3
+    int1_rect m3 [expr {$axis - 0.85}] [expr {$ya - 0.25}] [expr {$axis - 0.35}] [expr {$yb + 0.25}]
+    int1_rect m3 [expr {$axis - 0.85}] [expr {$yb - 0.25}] [expr {$axis + 0.85}] [expr {$yb + 0.25}]
+    set xs [lsort -real $spans(-1,1)]
+    int1_rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yb - 0.18}] [expr {$axis + 0.18}] [expr {$yb + 0.18}]
+    int1_rect m2 [expr {$axis - 0.18}] [expr {$ya - 0.18}] [expr {$axis + 0.18}] [expr {$yb + 0.18}]
+    set xs [lsort -real $spans(1,0)]
+    int1_rect m2 [expr {$axis - 0.18}] [expr {$ya - 0.18}] [expr {[lindex $xs end] + 0.2}] [expr {$ya + 0.18}]
+
+    # rails and well across the gap
+    set half [expr {$width / 2.0}]
+    int1_rect m1 [expr {$axis - $half}] $y0 [expr {$axis + $half}] [expr {$y0 + 0.34}]
+    int1_rect m1 [expr {$axis - $half}] [expr {$y0 + 7.48}] [expr {$axis + $half}] [expr {$y0 + 7.82}]
+    int1_rect nwell [expr {$axis - $half}] [expr {$y0 + 2.44}] [expr {$axis + $half}] [expr {$y0 + 8.0}]
+}
+
 proc int1_draw {} {
-    global int1_pitch int1_rowy int1_bus int1_control
+    global int1_pitch int1_rowy int1_bus int1_control int1_chop
     load gwasd2_integrator1 -silent
     common_draw_switch
     int1_inverter
@@ -734,7 +811,7 @@ proc int1_draw {} {
     # control and reference lines over the top, down both sides
     # a vss shield runs between two switching lines, because at 0.4 um apart a pair coupled by up
     # to 56 fF, and that moved OTA1's output common mode by as much as 23 mV under mismatch
-    set switching {p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst rstb}
+    set switching {p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst rstb cid cidb cix cixb cod codb cox coxb}
     set slot 0
     set previous ""
     set shields {}
@@ -863,7 +940,12 @@ proc int1_draw {} {
 
     # first ota below the array, pins of its west side facing up
     if {[lsearch [cellname list allcells] gwasd2_ota1] >= 0} {
-        set yo -31.0
+        set axis [expr {$right / 2.0}]
+
+        # input row just low enough for its upper lines to pass under the corner rows' lines
+        set yin -36.2
+        set yout [expr {$yin - 14.8}]
+        set yo [expr {$yout - 5.0}]
         set xo [expr {$right / 2.0 - ([lindex [int1_pin gwasd2_ota1 inp] 1] \
             + [lindex [int1_pin gwasd2_ota1 inn] 1]) / 2.0}]
         common_place gwasd2_ota1 $xo $yo 90
@@ -875,23 +957,98 @@ proc int1_draw {} {
             }
         }
 
-        # summing nodes straight down from their buses
-        foreach pin {inp inn} net {sump sumn} {
-            set x [lindex $at($pin) 0]
+        # choppers over the ota, the input row above the output row
+        set cells {}
+        foreach k {0 1 2 3} {lappend cells {sump ginp cid cidb} {sump ginn cix cixb}}
+        int1_chopper $yin $axis $cells {sump sumn sumn sump ginp ginn ginn ginp} {cid cix} {cidb cixb}
+        set cells {}
+        foreach k {0 1 2 3} {lappend cells {outp ootp cod codb} {outp ootn cox coxb}}
+        int1_chopper $yout $axis $cells {outp outn outn outp ootp ootn ootn ootp} {cod cox} {codb coxb}
+
+        # summing nodes down from their buses to the middle of their half rows
+        foreach net {sump sumn} sign {-1 1} {
+            set x [expr {$axis + $sign * $int1_chop(middle)}]
             int1_stack $x $int1_bus($net) 2 4
-            int1_rect m2 [expr {$x - 0.18}] [expr {$int1_bus($net) + 0.2}] [expr {$x + 0.18}] $yo
+            int1_rect m2 [expr {$x - 0.18}] [expr {$int1_bus($net) + 0.2}] [expr {$x + 0.18}] \
+                [expr {$int1_chop($net) - 0.18}]
         }
 
-        # outputs from the side buses
-        foreach pin {outp outn} dy {3.0 4.0} {
+        # ota inputs from the far track of each half, past the output row on metal4
+        foreach pin {inn inp} net {ginn ginp} sign {-1 1} {
+            set x [lindex $at($pin) 0]
+            set yt $int1_chop($net,$sign)
+            set yd [expr {$yo + 0.6}]
+            int1_stack $x $yt 2 4
+            int1_rect m4 [expr {$x - 0.2}] $yd [expr {$x + 0.2}] $yt
+            int1_stack $x $yd 2 4
+            int1_rect m2 [expr {$x - 0.18}] $yo [expr {$x + 0.18}] $yd
+        }
+
+        # ota outputs up into the left half of the output row, equal in length
+        set yh [expr {$yo + 1.6}]
+        set reach [expr {$int1_chop(ootn,-1) - $int1_chop(ootp,-1)}]
+        foreach pin {outn outp} net {ootn ootp} dx [list -1.4 [expr {1.4 + $reach}]] {
             lassign $at($pin) x
-            set xb $int1_bus($pin)
-            set yh [expr {$yo + $dy}]
-            int1_rect m4 [expr {$xb - 0.5}] [expr {$yh - 0.5}] [expr {$xb + 0.5}] $int1_bus($pin,top)
-            int1_stack $xb $yh 3 4
-            int1_rect m3 $xb [expr {$yh - 0.2}] $x [expr {$yh + 0.2}]
-            int1_stack $x $yh 2 3
-            int1_rect m2 [expr {$x - 0.18}] [expr {$yh + 0.2}] [expr {$x + 0.18}] $yo
+            set xt [expr {$x + $dx}]
+            set yt $int1_chop($net,-1)
+            int1_rect m2 [expr {$x - 0.18}] $yo [expr {$x + 0.18}] [expr {$yh + 0.18}]
+            int1_rect m2 $x [expr {$yh - 0.18}] $xt [expr {$yh + 0.18}]
+            int1_stack $xt $yh 2 4
+            int1_rect m4 [expr {$xt - 0.2}] $yh [expr {$xt + 0.2}] $yt
+            int1_stack $xt $yt 2 4
+        }
+
+        # integrator outputs from the side buses into the ends of the output row
+        foreach net {outp outn} sign {-1 1} {
+            set xb $int1_bus($net)
+            set y $int1_chop($net)
+            set xe [expr {$axis + $sign * ($int1_chop(end) + 0.4)}]
+            int1_rect m4 [expr {$xb - 0.5}] [expr {$y - 0.5}] [expr {$xb + 0.5}] $int1_bus($net,top)
+            int1_stack $xb $y 3 4
+            int1_rect m3 $xb [expr {$y - 0.2}] $xe [expr {$y + 0.2}]
+            int1_stack $xe $y 2 3
+            int1_rect m2 $xe [expr {$y - 0.18}] [expr {$axis + $sign * $int1_chop(middle)}] [expr {$y + 0.18}]
+        }
+
+        # chopper lines out to the verticals of both sides
+        set lines [list cidb [expr {$yin + 9.0}] cixb [expr {$yin + 10.6}] \
+            cid [expr {$yin - 1.0}] cix [expr {$yin - 2.6}] \
+            codb [expr {$yout + 9.0}] coxb [expr {$yout + 10.6}] \
+            cod [expr {$yout - 1.0}] cox [expr {$yout - 2.6}]]
+        foreach {net y} $lines {
+            int1_rect m3 [expr {$xl($net) - 0.2}] [expr {$y - 0.2}] [expr {$xr($net) + 0.2}] [expr {$y + 0.2}]
+            foreach side {xl xr} {
+                int1_stack [set ${side}($net)] $y 3 4
+                set low($side,$net) $y
+            }
+        }
+
+        # vss shields between neighbouring switching lines, the top one against the lowest row line
+        set guards [list [expr {$yin + 11.4}] {cixb rst} [expr {$yin + 9.8}] {cidb cixb} \
+            [expr {$yin - 1.8}] {cid cix} [expr {$yin - 3.4}] {cix coxb} \
+            [expr {$yout + 9.8}] {codb coxb} [expr {$yout - 1.8}] {cod cox}]
+        foreach {y pair} $guards {
+            lassign $pair below above
+            set x1 [expr {min($xl($below), $xl($above)) - 0.2}]
+            set x2 [expr {max($xr($below), $xr($above)) + 0.2}]
+            int1_rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+            foreach side {xl xr} {
+                int1_stack [set ${side}(vss)] $y 3 4
+                set low($side,vss) [expr {min($low($side,vss), $y)}]
+            }
+        }
+
+        # chopper rails to the supply verticals
+        foreach yrow [list $yin $yout] {
+            foreach net {vss vdd} yr {0.17 7.65} {
+                set y [expr {$yrow + $yr}]
+                foreach side {xl xr} sign {-1 1} {
+                    set x [set ${side}($net)]
+                    int1_rect m1 $x [expr {$y - 0.17}] [expr {$axis + $sign * $int1_chop(middle)}] [expr {$y + 0.17}]
+                    int1_stack $x $y 1 4
+                    set low($side,$net) [expr {min($low($side,$net), $y)}]
+                }
+            }
         }
 
         # clocks and vcm from the west verticals
@@ -955,7 +1112,7 @@ proc int1_draw {} {
 
     # ports
     set xc [expr {$right / 2.0}]
-    foreach net {vcm vrefp vrefn p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst vdd vss} {
+    foreach net {vcm vrefp vrefn p1 p1b p2 p2b p1d p1db dp dpb dn dnb rst cid cidb cix cixb cod codb cox coxb vdd vss} {
         common_label $net m3 [expr {$xc - 1}] [expr {$yline($net) - 0.2}] \
             [expr {$xc + 1}] [expr {$yline($net) + 0.2}]
     }

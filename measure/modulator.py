@@ -279,6 +279,15 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
+    from measure import chop
+    try:
+        chopper = chop.modulator_figures(columns, starts, period, FIRST_COUNTED, CYCLES)
+    except MeasureError as error:
+        print(f"chopper measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in chopper.items():
+        print(f"{name} = {value:.6g}")
+
     # no figure, so its row fails, when the decimator's words can't be read
     try:
         errors, words = decimator_errors(folder, columns, mode)

@@ -1,4 +1,7 @@
-"""The model bench: block parameters at the corner, then an amplitude sweep and the in-band noise in both modes."""
+"""The model bench: block parameters at the corner, then an amplitude sweep and the in-band noise in both modes.
+
+With $SIGNOFF_CHOP at 1 it runs only the chopped figures of mode L after the block parameters.
+"""
 
 import json
 import math
@@ -51,18 +54,36 @@ def band_power(samples, sample_rate, low_hz, high_hz, tone_hz):
     return 2 * float(spectrum[:upper + 1][counted].sum()) / (length * float(np.sum(window**2)))
 
 
-def model_noise(runner, parameters, mode, folder):
+def chopped():
+    """True when $SIGNOFF_CHOP is 1, False when it is 0 or absent; signoff writes 1 as 1.0."""
+    text = os.environ.get("SIGNOFF_CHOP", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise params.ParamsError(f"$SIGNOFF_CHOP is {text!r}, not 0 or 1")
+    return value == 1.0
+
+
+def chop_overrides(chop):
+    return {"chop": 1} if chop else {}
+
+
+def model_noise(runner, parameters, mode, folder, chop=False):
     """In-band input-referred noise of the model in V rms, from one record with its noise and one without."""
     sample_rate, band_hz = sndr.MODES[mode]
     length = NOISE_RECORDS[mode]
     frequency = TONE_BIN * sample_rate / sndr.RECORD_BITS
+    suffix = "_chop" if chop else ""
     powers = []
     for noise in (1, 0):
-        path = os.path.join(folder, f"noise_mode_{mode.lower()}_{'on' if noise else 'off'}.txt")
+        path = os.path.join(folder, f"noise_mode_{mode.lower()}{suffix}_{'on' if noise else 'off'}.txt")
         header = (f"gwasd2 model bitstream, mode {mode}, sine {NOISE_AMPLITUDE_DBFS:g} dBFS at {frequency:.4f} Hz, "
-                  f"corner {parameters['corner']}, {length} cycles, seed {NOISE_SEED}, noise {'on' if noise else 'off'}")
+                  f"corner {parameters['corner']}, {length} cycles, seed {NOISE_SEED}, noise {'on' if noise else 'off'}"
+                  f"{', chopped' if chop else ''}")
         run.simulate(runner, path, mode, length, NOISE_SEED, parameters, amplitude_dbfs=NOISE_AMPLITUDE_DBFS,
-                     frequency=frequency, header=header, overrides={"noise": noise})
+                     frequency=frequency, header=header, overrides=dict(chop_overrides(chop), noise=noise))
         bits = sndr.read_bits(path)
         if len(bits) != length:
             raise sndr.SndrError(f"{path} holds {len(bits)} bits, not {length}")
@@ -82,42 +103,54 @@ def noise_of(power_on, power_off):
     return run.FULL_SCALE_V * math.sqrt(power_on - power_off)
 
 
-def noise_estimate(folder, values, mode):
-    """noise_uv of benches/noise.sp at the corner and mode, in V."""
+def noise_estimate(folder, values, mode, name="noise_uv"):
+    """noise_uv of benches/noise.sp at the corner and mode, or its figure name, in V."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "noise.sp"), "w") as handle:
         handle.write(params.bench_deck("noise.sp", values["HEADER"], values["NETLIST"], {"mode": params.MODES[mode]}))
     figures = params.parse_figures(params.run_deck(folder, "noise.sp"))
-    estimate = params.need(figures, "noise_uv", f"benches/noise.sp in mode {mode}") * 1e-6
+    estimate = params.need(figures, name, f"benches/noise.sp in mode {mode}") * 1e-6
     if not estimate > 0:
-        raise params.ParamsError(f"benches/noise.sp gives {estimate} V in mode {mode}")
+        raise params.ParamsError(f"benches/noise.sp gives {name} {estimate} V in mode {mode}")
     return estimate
 
 
-def sweep(runner, parameters, mode, folder):
-    """SNDR at every amplitude; keeps the peak's bitstream as bits_mode_<mode>.txt."""
+def sweep(runner, parameters, mode, folder, chop=False):
+    """SNDR at every amplitude; keeps the peak's bitstream as bits_mode_<mode>.txt, or bits_mode_<mode>_chop.txt."""
     sample_rate, _ = sndr.MODES[mode]
     frequency = TONE_BIN * sample_rate / RECORD
+    name = f"mode_{mode.lower()}{'_chop' if chop else ''}"
     points = []
-    kept = os.path.join(folder, f"bits_mode_{mode.lower()}.txt")
+    kept = os.path.join(folder, f"bits_{name}.txt")
     for amplitude in AMPLITUDES:
-        path = os.path.join(folder, f"sweep_mode_{mode.lower()}.txt")
+        path = os.path.join(folder, f"sweep_{name}.txt")
         header = (f"gwasd2 model bitstream, mode {mode}, sine {amplitude:g} dBFS at {frequency:.4f} Hz, "
-                  f"corner {parameters['corner']}, {RECORD} cycles, seed {SEED}")
+                  f"corner {parameters['corner']}, {RECORD} cycles, seed {SEED}{', chopped' if chop else ''}")
         run.simulate(runner, path, mode, RECORD, SEED, parameters, amplitude_dbfs=amplitude,
-                     frequency=frequency, header=header)
+                     frequency=frequency, header=header, overrides=chop_overrides(chop))
         value, lower_hz, _ = sndr.sndr_of_bits(sndr.read_bits(path), mode)
-        print(f"mode {mode}, {amplitude:g} dBFS: SNDR {value:.2f} dB (band {lower_hz:.3f} Hz to edge)")
+        print(f"mode {mode}{', chopped' if chop else ''}, {amplitude:g} dBFS: SNDR {value:.2f} dB "
+              f"(band {lower_hz:.3f} Hz to edge)")
         if not points or value > max(point[1] for point in points):
             shutil.move(path, kept)
         else:
             os.remove(path)
         points.append((amplitude, value))
-    with open(os.path.join(folder, f"sweep_mode_{mode.lower()}.csv"), "w") as handle:
+    with open(os.path.join(folder, f"sweep_{name}.csv"), "w") as handle:
         handle.write("amplitude_dbfs,sndr_db\n")
         handle.writelines(f"{amplitude:g},{value:.3f}\n" for amplitude, value in points)
     return sndr.peak(points)
 
+
+def chopped_figures(runner, parameters, folder):
+    """Mode L's peak SNDR with OTA1 chopped, and its chopped in-band noise against the noise deck's
+    noise_chop_uv in dB, keyed as main prints them."""
+    peak = sweep(runner, parameters, "L", folder, chop=True)
+    estimate = noise_estimate(os.path.join(folder, "noise_estimate", "mode_l"), params.corner_values(), "L",
+                              "noise_chop_uv")
+    model = model_noise(runner, parameters, "L", folder, chop=True)
+    print(f"mode L chopped in-band noise: {1e6 * model:.2f} uV in the model, {1e6 * estimate:.2f} uV estimated")
+    return {"l_chop": peak}, {"chop": 20 * math.log10(model / estimate)}
 
 
 def main():
@@ -126,31 +159,37 @@ def main():
         print("model bench: $SIGNOFF_DIR does not name a folder", file=sys.stderr)
         return 1
     try:
+        chop = chopped()
         parameters = params.extract(os.path.join(folder, "blocks"))
         with open(os.path.join(folder, params.PARAMS_FILE), "w") as handle:
             json.dump(parameters, handle, indent=2)
         print(params.summary(parameters))
         runner = run.build(os.path.join(folder, "model_build"))
-        peaks = {mode: sweep(runner, parameters, mode, folder) for mode in ("L", "H")}
+        if chop:
+            peaks, noise = chopped_figures(runner, parameters, folder)
+        else:
+            peaks = {mode.lower(): sweep(runner, parameters, mode, folder) for mode in ("L", "H")}
 
-        # the model's noise against the noise deck's estimate at the same corner
-        values = params.corner_values()
-        noise = {}
-        for mode in ("L", "H"):
-            estimate = noise_estimate(os.path.join(folder, "noise_estimate", f"mode_{mode.lower()}"), values, mode)
-            model = model_noise(runner, parameters, mode, folder)
-            print(f"mode {mode} in-band noise: {1e6 * model:.2f} uV in the model, {1e6 * estimate:.2f} uV estimated")
-            noise[mode] = 20 * math.log10(model / estimate)
-        recovery.bench(runner, parameters, folder)
+            # the model's noise against the noise deck's estimate at the same corner
+            values = params.corner_values()
+            noise = {}
+            for mode in ("L", "H"):
+                estimate = noise_estimate(os.path.join(folder, "noise_estimate", f"mode_{mode.lower()}"), values,
+                                          mode)
+                model = model_noise(runner, parameters, mode, folder)
+                print(f"mode {mode} in-band noise: {1e6 * model:.2f} uV in the model, "
+                      f"{1e6 * estimate:.2f} uV estimated")
+                noise[mode.lower()] = 20 * math.log10(model / estimate)
+            recovery.bench(runner, parameters, folder)
     except (params.ParamsError, run.ModelError, sndr.SndrError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    for mode, (value, amplitude) in peaks.items():
-        print(f"sndr_{mode.lower()}_db = {value:.2f}")
-        print(f"sndr_{mode.lower()}_peak_dbfs = {amplitude:g}")
-    for mode, value in noise.items():
-        print(f"noise_{mode.lower()}_db_off = {value:.3f}")
+    for name, (value, amplitude) in peaks.items():
+        print(f"sndr_{name}_db = {value:.2f}")
+        print(f"sndr_{name}_peak_dbfs = {amplitude:g}")
+    for name, value in noise.items():
+        print(f"noise_{name}_db_off = {value:.3f}")
     print(f"CPU time: {run.cpu_seconds():.1f} s in the bench and its child processes")
     return 0
 

@@ -47,6 +47,9 @@ module gwasd2_model;
   real offset1 = 0.0, offset2 = 0.0;
   integer noise = 1;
 
+  // 1 chops OTA1 at fs/2, offset1 then being OTA1's own offset
+  integer chop = 0;
+
   reg [8*1024-1:0] out_path;
   integer out_file;
 
@@ -71,7 +74,7 @@ module gwasd2_model;
   real error_value [0:4*ROWS-1];
 
   // loop state
-  real x1, x2, y, u;
+  real x1, x2, y, u, chop_sign;
   real total1, total2;
   real half_period;
 
@@ -222,16 +225,19 @@ module gwasd2_model;
     end
   endtask
 
-  function real input_noise();
+  // OTA1's whole input-referred source takes the chopping sign, white and flicker unsplit, since white draws
+  // times +-1 stay white and only the flicker moves, to fs/2. kT/C and the sampled draw keep theirs, as in the
+  // noise deck.
+  function real input_noise(input real sign);
     real total;
     integer k;
     begin
-      total = white_sigma * `NORMAL(seed_white) + ktc_sigma * `NORMAL(seed_ktc)
+      total = sign * white_sigma * `NORMAL(seed_white) + ktc_sigma * `NORMAL(seed_ktc)
               + sampled * `NORMAL(seed_sampled);
       if (flicker > 0.0)
         for (k = 0; k < pole_count; k = k + 1) begin
           pole_state[k] = pole_a[k] * pole_state[k] + pole_drive[k] * `NORMAL(seed_flicker);
-          total = total + pole_state[k];
+          total = total + sign * pole_state[k];
         end
       input_noise = total;
     end
@@ -306,6 +312,8 @@ module gwasd2_model;
     void'($value$plusargs("offset1=%f", offset1));
     void'($value$plusargs("offset2=%f", offset2));
     void'($value$plusargs("noise=%d", noise));
+    void'($value$plusargs("chop=%d", chop));
+    if (chop != 0 && chop != 1) $fatal(1, "gwasd2_model: chop is %0d, not 0 or 1", chop);
     void'($value$plusargs("x1_start=%f", x1_start));
     void'($value$plusargs("x2_start=%f", x2_start));
     void'($value$plusargs("bit_start=%d", bit_start));
@@ -365,7 +373,10 @@ module gwasd2_model;
       end
       else
         u = gin * (dc + amplitude * $sin(2.0 * PI * frequency * n / sample_rate));
-      u = u + offset1 + input_noise();
+
+      // chopping: c[n] = (-1)^n on OTA1's offset and noise, the choppers swapping in phase 1
+      chop_sign = chop != 0 && n % 2 == 1 ? -1.0 : 1.0;
+      u = u + chop_sign * offset1 + input_noise(chop_sign);
 
       // phase 1: x2[n+1] = x2[n] + G2 (x1[n+1] - G3 y[n] Vr), then y[n+1] = sign(x2[n+1])
       x2 = x2 + settled(balanced(2, x2, g2 * (x1 + offset2 - g3 * y * VREF), total2, gain2, low2, high2) - x2,
@@ -378,7 +389,8 @@ module gwasd2_model;
       $fwrite(out_file, "%0d", y > 0.0 ? 1 : 0);
       if (n % 64 == 63 || n == cycles - 1) $fwrite(out_file, "\n");
 
-      // phase 2: x1[n+1] = x1[n] + G1 (u[n] - y[n] Vr), with u the input times Gin plus offset and noise
+      // phase 2: x1[n+1] = x1[n] + G1 (u[n] - y[n] Vr), with u the input times Gin plus c[n] times OTA1's offset
+      // and noise, plus kT/C and the sampled noise
       x1 = x1 + settled(balanced(1, x1, g1 * (u - y * VREF), total1, gain1, low1, high1) - x1,
                         tau1, slew1, half_period);
       x1 = clipped(x1, low1, high1);

@@ -178,6 +178,8 @@ def model_args(params, mode, dc):
 def execute(runner, files, cycles, seed, args, overrides, expected):
     """Run the model with file plusargs and numeric plusargs; overrides come last."""
     args = dict(args, **(overrides or {}))
+    if args.get("chop", 0) not in (0, 1):
+        raise ModelError(f"chop is {args['chop']!r}, not 0 or 1")
     command = runner + [f"+{name}={path}" for name, path in files.items()]
     command += [f"+cycles={cycles}", f"+seed={seed}"]
     command += [f"+{name}={value:.12g}" for name, value in args.items()]
@@ -201,7 +203,7 @@ def simulate(runner, out, mode, cycles, seed=1, params=None, dc=0.0, amplitude_d
     """Run the model and write the bitstream to out, with header as its first line.
 
     levels, a list of (cycles, volts), replaces dc and the sine; overrides sets model plusargs
-    directly, after those of the parameter file.
+    directly, after those of the parameter file, such as chop=1 to chop OTA1 at fs/2.
     """
     if cycles < 1:
         raise ModelError("cycles must be at least 1")

@@ -1,5 +1,13 @@
-.subckt gwasd2_integrator1 vdd vss vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib cmfb outp outn
-xota vdd vss sump sumn outp outn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+.subckt gwasd2_integrator1 vdd vss vinp vinn vrefp vrefn vcm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst ib cmfb outp outn cid cidb cix cixb cod codb cox coxb
+xota vdd vss ginp ginn ootp ootn vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+
+* choppers around OTA1, direct on cid and cod, crossed on cix and cox, each with its own complement
+* both swap together inside phase 1, so the feedback around ci1 stays negative; the cmfb senses ootp and ootn,
+* OTA1's own outputs, so the common-mode loop does not see the chopping
+* the input quad opens before the output quad breaks and closes after it makes, so the summing nodes
+* always see ci1 to a driven output
+xchin sump sumn ginp ginn cid cidb cix cixb vdd vss gwasd2_chopper
+xchout ootp ootn outp outn cod codb cox coxb vdd vss gwasd2_chopper
 
 * input sampling
 * unit switches, since (2 ron + 1 kohm) x 1 pF is under 10 ns against 440 ns in mode H

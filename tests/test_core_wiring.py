@@ -5,11 +5,12 @@ from measure.core_wiring import WiringError
 
 CORE = """* core
 .subckt gwasd2_integrator1 vdd vss sump sumn outp outn
-C0 sump vss 100e-15
-C1 xota_tail sump 30e-15
+C0 ginp vss 100e-15
+C1 xota_tail ginp 30e-15
 C2 sump outn 50e-15
-C3 outp vss 20e-15
+C3 ootp vss 20e-15
 C4 botp vdd 7e-15
+C5 sumn ginn 3e-15
 .ends
 """
 
@@ -31,11 +32,12 @@ def write(tmp_path, name, text):
 def test_core_wiring_less_ota_own(tmp_path):
     totals = core_wiring.wiring(core_wiring.capacitors(write(tmp_path, "core.spice", CORE)),
                                 core_wiring.capacitors(write(tmp_path, "ota.spice", OTA)))
-    assert totals[("sp", "0")] == pytest.approx(90e-15)
-    assert totals[("on", "sp")] == pytest.approx(50e-15)
+    assert totals[("gp", "0")] == pytest.approx(90e-15)
+    assert totals[("sp", "xn")] == pytest.approx(50e-15)
     assert totals[("op", "0")] == pytest.approx(15e-15)
-    assert ("sn", "0") not in totals
-    assert len(totals) == 3
+    assert totals[("gn", "sn")] == pytest.approx(3e-15)
+    assert ("sp", "0") not in totals
+    assert len(totals) == 4
 
 
 def test_ota_larger_than_core_is_refused(tmp_path):

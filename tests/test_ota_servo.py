@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["gwasd2_switch", "gwasd2_bias", "gwasd2_ota1"]
+CELLS = ["gwasd2_switch", "gwasd2_chopper", "gwasd2_bias", "gwasd2_ota1"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -188,3 +188,9 @@ def test_missing_markers_refused(tmp_path, capsys):
                          "--config", CONFIGS[0], "--config", CONFIGS[1]]) == 1
     assert not rst.exists()
     assert "lacks the markers" in capsys.readouterr().err
+
+
+def test_chopped_runs_read_as_such():
+    assert results.where("0.74 mV (at most 0.65) at tt chop=1.0 sample 16; 20 values") == "tt, chopped, sample 16"
+    assert results.where("0 (at most 0.02) at ss_cold chop=1.0 mode=1.0 vin=0.2") == "ss_cold, chopped, mode H, +0.2 V"
+    assert results.where("0 (at most 0.02) at tt chop=0.0 mode=0.0 vin=-0.2") == "tt, unchopped, mode L, -0.2 V"

@@ -11,8 +11,9 @@ gwasd2 model parameters, ota slew and output swing
 .subckt step_fixture1 vdd modes sign=1
 xsupport vdd modes vcm vrefp vrefn p1 p1b p2 p2b rs rsb ib ib2 fixture_support
 rspare vdd ib2 1k
-xota vdd 0 sp sn op on vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
-xnet sp sn op on vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
+xota vdd 0 gp gn op on vcm cmfb p1 p1b p2 p2b ib gwasd2_ota1
+xchop sp sn gp gn op on xp xn vdd int1_choppers
+xnet sp sn xp xn vcm vrefp vrefn p1 p1b p2 p2b rs rsb vdd int1_network
 xservo op on sp sn vcm cmfb dc_servo
 istep sp sn pulse(0 {sign*0.625p/3n} 50n 1n 1n 2n 1)
 iswing sp sn pulse(0 {sign*2.5p/8u} 3u 10n 10n 16u 1)

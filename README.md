@@ -3,17 +3,20 @@
 gwasd2 is the biopotential ADC of a wearable ECG/EMG patch chip on SKY130. It is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator that sits behind the patch's instrumentation amplifier, and a sinc3 decimator follows it. Its main figure is 20 uV rms in-band input noise in the 500 Hz mode.
 
 ```
-              vrefp vrefn (DAC)            vrefp vrefn (DAC)
-                    |                            |
- vinp ---+   +------+---------+   x1   +--------+--------+   x2   +--------------+
-         +---| integrator 1   |--------| integrator 2    |--------| comparator   |--- bit
- vinn ---+   | OTA1, Cs1, CI1 |        | OTA2, C_I2,     |        | StrongARM,   |
-             | non-delaying   |        | C_I3, C_F2,     |        | SR latch,    |
-             +------+---------+        | delaying        |        | DAC gating   |
-                    ^                  +--------+--------+        +------+-------+
-                    |                           ^                        |
-                    +---------------------------+---- dp dpb dn dnb -----+
+              vrefp vrefn (DAC)                    vrefp vrefn (DAC)
+                    |                                    |
+ vinp ---+   +------+-----------------+   x1   +--------+--------+   x2   +--------------+
+         +---| integrator 1           |--------| integrator 2    |--------| comparator   |--- bit
+ vinn ---+   | Cs1, CI1, OTA1 between |        | OTA2, C_I2,     |        | StrongARM,   |
+             | input and output       |        | C_I3, C_F2,     |        | SR latch,    |
+             | choppers, non-delaying |        | delaying        |        | DAC gating   |
+             +------+-------+---------+        +--------+--------+        +------+-------+
+                    ^       ^                           ^                        |
+                    |       +-- cid cix cod cox         |                        |
+                    |           and complements         |                        |
+                    +-----------------------------------+---- dp dpb dn dnb -----+
  clk ---> gwasd2_clock (p1, p2, p1d, p2d and complements) ---> every switch
+ p1d, rst, chop ---> gwasd2_chop_clock (divide-by-2, edge order) ---> the two choppers
  ibias, mode ---> gwasd2_bias (1x / 3x) ---> OTA1, OTA2
 ```
 
@@ -108,11 +111,11 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages, simulates the whole modulator on transistors at tt (mode L, 0.1 V differential by default, `VIN=` and `MODE=` to change), and prints its figures and its 256-cycle bitstream |
+| `make run` | installs the Python packages, simulates the whole modulator on transistors at tt (mode L, 0.1 V differential, unchopped by default, `VIN=`, `MODE=` and `CHOP=1` to change), and prints its figures and its 256-cycle bitstream |
 | `make test` | installs the Python packages and runs the project's tests (`python3 -m pytest -q tests`) |
 | `make layout` | draws gwasd2_ota1 and gwasd2_integrator1 with Magic and writes their GDS and the core's LEF under `build/layout/` (every target above builds it too) |
 | `make merged` | extracts the drawn cells with `signoff extract` and writes their netlists with the parallel fingers of each device merged under `build/merged/`, which both configurations simulate (every target above builds it too) |
-| `make wiring` | extracts the drawn cells and writes `benches/core_wiring.sp`, the core's summing-node and output wiring for the small-signal decks |
+| `make wiring` | extracts the drawn cells and writes `benches/core_wiring.sp`, the core's wiring of the summing nodes, the choppers and the outputs for the small-signal decks |
 | `make offset-sources` | runs the study of the first integrator's offset by device group, 20 seeds and one offset transient a device, into `build/study/offset_sources/` (about 6,000 core-seconds, outside CI) |
 | `make cost-study` | runs the simulation-cost study of the Run times section, the merged fingers and every solver setting on the loop opened at the DAC gates, into `build/study/` (about an hour on 7 cores, outside CI) |
 | `make crossings` | runs each block's shortest bench at the five corner crossings and the 20-seed offset at ss_cold and ff_hot, and writes `doc/crossings.rst` (about 25 minutes on 8 cores, outside CI) |
@@ -135,7 +138,7 @@ The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, I
 | `spice/` | one block a file, hand-written SPICE subcircuits on the SKY130 kit |
 | `layout/` | the Magic script that draws the first integrator and OTA1 from the kit's device generators, its common procedures, and the script that merges the parallel fingers of the extraction |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/gwasd2.toml` (among them the stress transient and the two integrator gain benches), the integrator networks that the small-signal decks share, and the control blocks that the loop-gain decks and the gain benches share |
-| `measure/` | the measurements: the whole-modulator transient and its decimator words, the stress transient, SNDR, the numpy reference of the decimator with its bench, the flow's reports, and the core-wiring extraction |
+| `measure/` | the measurements: the whole-modulator transient and its decimator words, the chopper's gate lines against the phases, the stress transient, SNDR, the numpy reference of the decimator with its bench, the flow's reports, and the core-wiring extraction |
 | `model/` | the real-number SystemVerilog model of the loop, the script that takes its parameters from block simulations, its driver, its recovery from overload, and the model and model_match benches |
 | `rtl/` | the sinc3 decimator in SystemVerilog and its self-checking Icarus bench |
 | `flow/` | the decimator's OpenROAD flow script, `config.mk` and SDC |
