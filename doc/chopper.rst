@@ -102,7 +102,7 @@ figure is an estimate.
      - 16.27 uV
      - 12.89 uV
 
-Chopping takes the band term from about 10 uV to under 1 uV at every corner. The input quad's positions add
+The figures come from the noise deck at each corner in the CI run of commit a7ba9d2, with OTA1 and the core's wiring extracted. Chopping takes the band term from about 10 uV to under 1 uV at every corner. The input quad's positions add
 their thermal noise to the summing nodes, and the sampled wideband term at ff_hot rose from 7.22 uV without
 the quads to 8.76 uV with them, so the unchopped estimate rose from 15.53 to 16.27 uV there. The 10 uV
 stretch row is out of reach with Cs1 = 1 pF. At ff_hot the kT/C and sampled terms alone give 12.85 uV,

@@ -313,6 +313,43 @@ Each word weighs the last 3R bits, so any step of the input spoils three words. 
 
 The first valid word after a change of mode weighs only bits from R clocks after the change onward, far beyond the 8 cycles in which the common mode settles. A change from mode H to mode L is not judged by any row.
 
+Chopping
+--------
+
+With ``chop`` high, OTA1 is chopped at fs/2 in either mode (``doc/chopper.rst``). Two quads of four unit switches a position sit at OTA1's inputs and outputs, drawn into the core on both sides of its axis, and ``gwasd2_chop_clock`` divides the clock by two so that the quads swap once a cycle inside phase 1, the input quad opening first and closing last. With ``chop`` low both quads rest in the direct state, and every locked row is judged there. OTA1's offset and flicker noise then leave the loop at fs/2, where every stage of the sinc3 decimator sums an even number of bits and so has a zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``chop`` = 0
+     - ``chop`` = 1
+   * - noise estimate, mode L, worst corner (ff_hot)
+     - 16.27 uV
+     - 12.89 uV
+   * - noise estimate, mode H, worst corner (ff_hot)
+     - 20.47 uV
+     - 17.99 uV
+   * - offset, 20 seeds at tt, largest magnitude
+     - 2.078 mV
+     - 0.679 mV
+   * - offset, 20 seeds at tt, signed mean and sigma
+     - -0.159 mV, 0.852 mV
+     - +0.294 mV, 0.158 mV
+   * - power at tt, mode L, +0.2 V
+     - 61.66 uW
+     - 62.38 uW
+   * - model peak SNDR, mode L, ff_hot
+     - 82.52 dB
+     - 84.13 dB
+   * - Schreier FoM, SNDR + 10 log10(500 Hz / power), mode L
+     - 151.6 dB
+     - 153.2 dB
+
+The noise figures are estimates from the noise deck, the offsets and power come from transistor runs with the first integrator and OTA1 extracted, and the SNDR comes from the model, all from the CI run of |run|. The FoM takes the model's SNDR at ff_hot and the power at tt. Chopping takes the in-band OTA term from about 10 uV to under 1 uV at every corner. What remains is kT/C and the sampled wideband term, which the input quad's switches raise, so the 10 uV stretch is out of reach with Cs1 = 1 pF. The chopped offset is a few tenths of a mV, set by an fs/2 product of x1 and the chopping whose cause was not found, and by the input quad's charge injection, whose spread the budget in ``doc/chopper.rst`` bounds.
+
+The quads cost OTA1 about 3 degrees of phase margin: ``ota1_pm`` at ss_cold in mode H went from 75.69 degrees (CI run of 5d6de07) to 72.56 degrees. The chopping edges fall 9 to 14 ns inside phase 1 in the transistor runs, and the timing bench puts every edge, the non-overlap of each quad's halves and the order of the two quads at least 2.5 ns apart. Two figures stay open in ``signoff/pending``. The chopped offset bound of 0.65 mV is passed by one seed, and in each chopped run at tt in mode L the divider moved once 3.8 ns after a clock edge, which a run without the decimator in the deck did not repeat.
+
 Power
 -----
 

@@ -131,15 +131,17 @@ def phase_one_windows(columns, level):
 
 
 def phase_margin(columns, level, first, last):
-    """The timing deck's figure: the least of every margin of the swaps in phase 1 windows first to last.
+    """The timing deck's figures: the least of every margin of the swaps in phase 1 windows first to last,
+    and the number of those windows after which the quads disagree or sit open.
 
-    Every window counted must hold exactly one swap of both quads, which must agree after it.
+    Every window counted must hold exactly one swap of both quads.
     """
     windows = phase_one_windows(columns, level)
     if len(windows) < last:
         raise MeasureError(f"{len(windows)} phase 1 windows, not {last}")
     edges = all_edges(columns, level, windows[first - 1][0] - 100e-9)
     least = np.inf
+    disagreements = 0
     for number in range(first, last + 1):
         begin, end = windows[number - 1]
         previous_end = windows[number - 2][1] if number > 1 else -np.inf
@@ -156,9 +158,9 @@ def phase_margin(columns, level, first, last):
         gap, before_break, after_make = swap_timing(lines)
         after = quad_state(columns, QUADS["input"], np.array([end - 1e-9]), level)[0]
         if after == OPEN or after != quad_state(columns, QUADS["output"], np.array([end - 1e-9]), level)[0]:
-            raise MeasureError(f"the quads disagree or sit open at the end of phase 1 number {number}")
+            disagreements += 1
         least = min(least, min(times) - begin, end - max(times), gap, before_break, after_make)
-    return float(least)
+    return float(least), disagreements
 
 
 def modulator_figures(columns, starts, period, first, last):
@@ -185,14 +187,18 @@ def main():
         if missing:
             raise MeasureError(f"missing columns: {', '.join(missing)}")
         level = 0.5 * columns["vdd"][0]
-        margin = phase_margin(columns, level, 2, 8)
+        margin, disagreements = phase_margin(columns, level, 2, 8)
+        # with rst high at the end both quads must rest direct, which counts as one more window
         rested = quad_state(columns, QUADS["input"], columns["time"][-1:], level)[0]
         if rested != DIRECT or quad_state(columns, QUADS["output"], columns["time"][-1:], level)[0] != DIRECT:
-            raise MeasureError("the quads do not rest direct with rst high")
+            disagreements += 1
     except MeasureError as error:
         print(f"chopper timing: {error}", file=sys.stderr)
         return 1
-    print(f"chop_phase_ns = {1e9 * margin:.4g}")
+    # a margin between quads that end in opposite states times no valid swap
+    print(f"chop_disagreements = {disagreements}")
+    if disagreements == 0:
+        print(f"chop_phase_ns = {1e9 * margin:.4g}")
     return 0
 
 

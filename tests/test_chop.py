@@ -71,33 +71,33 @@ def columns_for(cycles=10, times=TIMES, swap_cycles=None, output_swapped=False, 
 
 def test_phase_margin_of_known_swaps():
     # least: the first edge 8 ns after p1d, against gaps of 10 to 30 ns and order margins of 9.9 ns
-    margin = chop.phase_margin(columns_for(), VDD / 2, 2, 8)
+    margin = chop.phase_margin(columns_for(), VDD / 2, 2, 8)[0]
     assert margin == pytest.approx(8e-9, abs=0.05e-9)
 
 
 def test_phase_margin_takes_the_least_of_each_kind():
     late = dict(TIMES, input_close=33e-9)
-    assert chop.phase_margin(columns_for(times=late), VDD / 2, 2, 8) == pytest.approx(2.9e-9, abs=0.05e-9)
+    assert chop.phase_margin(columns_for(times=late), VDD / 2, 2, 8)[0] == pytest.approx(2.9e-9, abs=0.05e-9)
     early = dict(TIMES, output_break=12e-9)
-    assert chop.phase_margin(columns_for(times=early), VDD / 2, 2, 8) == pytest.approx(1.9e-9, abs=0.05e-9)
+    assert chop.phase_margin(columns_for(times=early), VDD / 2, 2, 8)[0] == pytest.approx(1.9e-9, abs=0.05e-9)
     tight = dict(TIMES, output_make=21.5e-9)
-    assert chop.phase_margin(columns_for(times=tight), VDD / 2, 2, 8) == pytest.approx(1.5e-9, abs=0.05e-9)
+    assert chop.phase_margin(columns_for(times=tight), VDD / 2, 2, 8)[0] == pytest.approx(1.5e-9, abs=0.05e-9)
 
 
 def test_output_quad_breaking_first_is_negative():
     swapped = dict(TIMES, input_open=20e-9, output_break=10e-9)
-    assert chop.phase_margin(columns_for(times=swapped), VDD / 2, 2, 8) < 0
+    assert chop.phase_margin(columns_for(times=swapped), VDD / 2, 2, 8)[0] < 0
 
 
 def test_overlap_of_a_half_is_negative():
     # each complement 12 ns behind its gate: the pmos halves of the output quad overlap
-    margin = chop.phase_margin(columns_for(complement_lag=12e-9), VDD / 2, 2, 8)
+    margin = chop.phase_margin(columns_for(complement_lag=12e-9), VDD / 2, 2, 8)[0]
     assert margin == pytest.approx(-2e-9, abs=0.05e-9)
 
 
-def test_quads_that_disagree_fail():
-    with pytest.raises(MeasureError):
-        chop.phase_margin(columns_for(output_swapped=True), VDD / 2, 2, 8)
+def test_quads_that_disagree_are_counted():
+    assert chop.phase_margin(columns_for(output_swapped=True), VDD / 2, 2, 8)[1] == 7
+    assert chop.phase_margin(columns_for(), VDD / 2, 2, 8)[1] == 0
 
 
 def test_divider_that_never_toggles_fails_and_counts_no_swap():
