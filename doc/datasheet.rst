@@ -173,7 +173,7 @@ The first integrator and OTA1 are drawn in Magic from the kit's device generator
 
    The drawn first integrator, rendered from the GDS of ``make layout`` by ``doc/render_core.py`` (``make doc/core_layout.png``).
 
-The 8 Cs1 and 20 CI1 units form one 4 x 7 array with a point-symmetric pattern, so every group's centroid is the array's centre, inside a ring of 26 dummy units tied to vss. The top plates are tapped from metal 4 tabs up to metal 5 tracks, six for each summing node, which run down to OTA1's inputs. The integrator's phase, DAC and reset lines run as one bundle around the array, with a vss shield between every two switching lines. OTA1 sits below the array, turned so that its inputs and outputs face it. Its input pair is one row of (ABBA) x 6 two-finger units with a dummy at each end, in its own n-well tied to the tail. The PMOS mirror units, the folding sources with their replica, and both cascode groups are interleaved rows with dummies at the ends, inside guard rings.
+The 8 Cs1 and 20 CI1 units form one 4 x 7 array with a point-symmetric pattern, so every group's centroid is the array's centre, inside a ring of 26 dummy units tied to vss. The top plates are tapped from metal 4 tabs up to metal 5 tracks, six for each summing node, which run down to OTA1's inputs. The integrator's phase, DAC and reset lines run as one bundle around the array, with a vss shield between every two switching lines. OTA1 sits below the array, turned so that its inputs and outputs face it. The input chopper's row lies between the array and OTA1, and the output chopper's row below it, each of 16 unit switches mirrored about the core's axis, with the two OTA-side nets crossing at the axis on metal 2 and metal 3. Its input pair is one row of (ABBA) x 6 two-finger units with a dummy at each end, in its own n-well tied to the tail. The PMOS mirror units, the folding sources with their replica, and both cascode groups are interleaved rows with dummies at the ends, inside guard rings.
 
 Offset
 ------
@@ -346,9 +346,9 @@ With ``chop`` high, OTA1 is chopped at fs/2 in either mode (``doc/chopper.rst``)
      - 151.6 dB
      - 153.2 dB
 
-The noise figures are estimates from the noise deck, the offsets and power come from transistor runs with the first integrator and OTA1 extracted, and the SNDR comes from the model, all from the CI run of |run|. The FoM takes the model's SNDR at ff_hot and the power at tt. Chopping takes the in-band OTA term from about 10 uV to under 1 uV at every corner. What remains is kT/C and the sampled wideband term, which the input quad's switches raise, so the 10 uV stretch is out of reach with Cs1 = 1 pF. The chopped offset is a few tenths of a mV, set by an fs/2 product of x1 and the chopping whose cause was not found, and by the input quad's charge injection, whose spread the budget in ``doc/chopper.rst`` bounds.
+The noise figures are estimates from the noise deck, the offsets and power come from transistor runs with the first integrator and OTA1 extracted, and the SNDR comes from the model, all from the clean-clone CI run of commit a7ba9d2, which ended SIGNOFF FAIL on its fault check alone (``signoff/pending``). The results table below still names an earlier run. The FoM takes the model's SNDR at ff_hot and the power at tt. Chopping takes the in-band OTA term from about 10 uV to under 1 uV at every corner. What remains is kT/C and the sampled wideband term, which the input quad's switches raise, so the 10 uV stretch is out of reach with Cs1 = 1 pF. The chopped offset is a few tenths of a mV, set by an fs/2 product of x1 and the chopping whose cause was not found, and by the input quad's charge injection, whose spread the budget in ``doc/chopper.rst`` bounds.
 
-The quads cost OTA1 about 3 degrees of phase margin: ``ota1_pm`` at ss_cold in mode H went from 75.69 degrees (CI run of 5d6de07) to 72.56 degrees. The chopping edges fall 9 to 14 ns inside phase 1 in the transistor runs, and the timing bench puts every edge, the non-overlap of each quad's halves and the order of the two quads at least 2.5 ns apart. Two figures stay open in ``signoff/pending``. The chopped offset bound of 0.65 mV is passed by one seed, and in each chopped run at tt in mode L the divider moved once 3.8 ns after a clock edge, which a run without the decimator in the deck did not repeat.
+The quads cost OTA1 about 3 degrees of phase margin: ``ota1_pm`` at ss_cold in mode H went from 75.69 degrees (CI run of 5d6de07) to 72.56 degrees (CI run of a7ba9d2), both on the extracted OTA1. The chopping edges fall 9 to 14 ns inside phase 1 in the chopped mode-H transistor runs, and the timing bench (schematic clock and chop clock) puts every edge, the non-overlap of each quad's halves and the order of the two quads at least 2.5 ns apart. Two figures stay open in ``signoff/pending``. The chopped offset bound of 0.65 mV is passed by one seed, and in each chopped run at tt in mode L the divider moved once 3.8 ns after a clock edge, which a run without the decimator in the deck did not repeat.
 
 Power
 -----

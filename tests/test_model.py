@@ -14,16 +14,6 @@ TONE_L = 409 * FS_L / sndr.RECORD_BITS
 BOLTZMANN = 1.380649e-23
 
 
-@pytest.fixture(scope="module")
-def verilator(tmp_path_factory):
-    return run.build(str(tmp_path_factory.mktemp("verilator")), "verilator")
-
-
-@pytest.fixture(scope="module")
-def icarus(tmp_path_factory):
-    return run.build(str(tmp_path_factory.mktemp("icarus")), "icarus")
-
-
 def bits_of(runner, folder, mode="L", cycles=2048, seed=1, dc=0.0, amplitude_dbfs=None, frequency=0.0, **overrides):
     path = str(folder / f"bits_{seed}.txt")
     run.simulate(runner, path, mode, cycles, seed, dc=dc, amplitude_dbfs=amplitude_dbfs, frequency=frequency,

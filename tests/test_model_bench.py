@@ -130,11 +130,6 @@ def recorded_params():
         return json.load(handle)
 
 
-@pytest.fixture(scope="module")
-def verilator(tmp_path_factory):
-    return run.build(str(tmp_path_factory.mktemp("verilator")), "verilator")
-
-
 def noise_row(runner, parameters, folder):
     return 20 * math.log10(bench.model_noise(runner, parameters, "L", str(folder)) / recorded_estimate())
 

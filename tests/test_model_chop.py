@@ -11,16 +11,6 @@ VREF = 0.4
 COUNTED = 224
 
 
-@pytest.fixture(scope="module")
-def verilator(tmp_path_factory):
-    return run.build(str(tmp_path_factory.mktemp("verilator")), "verilator")
-
-
-@pytest.fixture(scope="module")
-def icarus(tmp_path_factory):
-    return run.build(str(tmp_path_factory.mktemp("icarus")), "icarus")
-
-
 def bits_of(runner, folder, cycles=256, dc=0.0, amplitude_dbfs=None, frequency=0.0, **overrides):
     path = str(folder / "bits.txt")
     run.simulate(runner, path, "L", cycles, 1, dc=dc, amplitude_dbfs=amplitude_dbfs, frequency=frequency,
